@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem-home)
 CONFIG := signoff/potra.toml
 
-.PHONY: all netlists wake test unit signoff case-lift clean
+.PHONY: all netlists wake test unit signoff case-lift mismatch-split clean
 
 all: netlists
 
@@ -44,6 +44,18 @@ case-lift:
 	sed 's|@MODELS@|$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models|' tests/cases/lift_mismatch.sp >build/cases/lift_mismatch.sp
 	ls $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi | sed 's/^/osdi /' >build/cases/.spiceinit
 	cd build/cases && ngspice -b lift_mismatch.sp | grep -E '^(shared|v\()'
+
+# Split the output's mismatch into device groups at ff_hot and 3.6 V
+SPLIT_SAMPLES ?= 100
+SPLIT_GROUPS := divider bandgap_resistors q1_q2 q3 core_mirror bandgap_ota error_amp gate_buffer rest whole
+mismatch-split: netlists
+	rm -rf build/split build/mismatch
+	$(PYTHON) -m potra.mismatch write build build/split $(SPLIT_SAMPLES)
+	for group in $(SPLIT_GROUPS); do \
+	  signoff sim build/split/$$group.toml dc --corner ff_hot --out build/mismatch/$$group || exit 1; \
+	done
+	$(PYTHON) -m potra.mismatch report build/mismatch doc/mismatch_split.inc \
+	  "make mismatch-split on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 clean:
 	rm -rf build

@@ -12,20 +12,16 @@ iload vout 0 dc 0
 set wr_vecnames
 set wr_singlescale
 
-* Solve each point by a transient from zero with the supply ramped over 20 us.
-* The bandgap also has a zero-current solution, which Newton's method lands on
-* or fails near, and a DC sweep after such an operating point returns garbage.
+* Find the operating point by a transient from zero with the supply ramped
+* over 20 us, because the bandgap also has a zero-current solution that
+* Newton's method lands on or fails near. Start at full load, because the
+* transient's end is taken as the first point, and at no load any charge left
+* on the output decays through the divider alone over milliseconds.
 optran 0 0 0 50n 100u 20u
 
-* Step the load
-foreach load 0 2.5m 5m 7.5m 10m
-  alter iload dc = $load
-  op
-  let iload = @iload[dc]
-  let vout = v(vout)
-  wrdata dc.txt iload vout
-  set appendwrite
-  unset wr_vecnames
-end
+* Sweep the load down from 10 mA
+dc iload 10m 0 -2.5m
+let vout = v(vout)
+wrdata dc.txt vout
 .endc
 .end

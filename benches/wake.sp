@@ -18,6 +18,7 @@ let vout = v(vout)
 let vref = v(xdut.xcore.vref)
 let gate = v(xdut.xcore.gate)
 let kick = v(xdut.xcore.xbg.xopen.xstartup.x)
-wrdata wake.txt en vout vref gate kick
+let isup = -i(vsup)
+wrdata wake.txt en vout vref gate kick isup
 .endc
 .end

@@ -167,6 +167,18 @@ def peak_after_enable(time, en, vout):
     return vout[time >= rising_edges(time, en, "en")[0]].max()
 
 
+def lowest_after_enable(time, en, signal):
+    return signal[time >= rising_edges(time, en, "en")[0]].min()
+
+
+def kick_dip(time, en, kick):
+    return lowest_after_enable(time, en, kick) * 1e3
+
+
+def wake_inrush(time, en, isup):
+    return peak_after_enable(time, en, isup) * 1e3
+
+
 def startup_gate(time, kick):
     return final_mean(time, kick) * 1e3
 
@@ -312,6 +324,8 @@ BENCHES = {
         ("wake_us", wake_time, ("time", "en", "vout")),
         ("vout_peak", peak_after_enable, ("time", "en", "vout")),
         ("startup_gate_mv", startup_gate, ("time", "kick")),
+        ("kick_dip_mv", kick_dip, ("time", "en", "kick")),
+        ("inrush_ma", wake_inrush, ("time", "en", "isup")),
     ),
     "rewake": (
         ("vout_peak", peak_after_enable, ("time", "en", "vout")),

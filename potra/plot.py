@@ -9,16 +9,21 @@ import matplotlib.pyplot as plt
 
 from potra.measure import MeasureError, columns, read_table
 
-TRACES = ("vout", "vref", "gate")
+TRACES = ("en", "vref", "vout", "gate")
+SPAN = 15e-6
 
 
 def plot_wake(source, target):
     table = read_table(source)
     time, *traces = columns(table, ("time",) + TRACES, source)
+    if time[-1] < SPAN:
+        raise MeasureError(f"{source} ends before {SPAN * 1e6:g} us")
+    shown = time <= SPAN
 
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     for name, trace in zip(TRACES, traces):
-        axes.plot(time * 1e6, trace, label=name)
+        axes.plot(time[shown] * 1e6, trace[shown], label=name)
+    axes.set_xlim(0, SPAN * 1e6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
     axes.grid(True, alpha=0.3)

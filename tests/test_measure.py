@@ -82,7 +82,7 @@ def test_reader_rejects_decreasing_time(tmp_path):
 
 def wake_table(time, en, vout):
     return {"time": time, "en": en, "vout": vout, "vref": 0.6 + 0 * time,
-            "gate": 3.3 - vout, "kick": 0.04 + 0 * time}
+            "gate": 3.3 - vout, "kick": 0.04 + 0 * time, "isup": 0.01 + 0 * time}
 
 
 def test_wake_exponential_settle(tmp_path):
@@ -157,6 +157,38 @@ def test_startup_gate_uses_final_level(tmp_path):
     # Mean over 19 to 20 us of a 0.03 V level that ramps to 0.05 V and holds.
     expected = (0.5 * 0.04 + 0.5 * 0.05) * 1e3
     assert figures(tmp_path, "wake", table)["startup_gate_mv"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(-0.4, -0.2), (-0.2, -0.4)])
+def test_kick_dip_is_lowest_after_edge(tmp_path, first, second):
+    time = grid(20, 0.01)
+    en = pwl(time, [(0, 0), (2.0, 0), (2.01, 3.3), (20, 3.3)])
+    table = wake_table(time, en, pwl(time, [(0, 0), (5, 1.2), (20, 1.2)]))
+    # A dip before the edge is not the enable's and is left out.
+    table["kick"] = pwl(time, [(0, 0), (1.0, -0.9), (1.5, 0), (2.05, first), (2.1, 0), (2.5, 3.0),
+                               (4, 3.0), (6, second), (6.5, 0.04), (20, 0.04)])
+    result = figures(tmp_path, "wake", table)
+    assert result["kick_dip_mv"] == pytest.approx(min(first, second) * 1e3, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.06, 0.03), (0.03, 0.06)])
+def test_inrush_is_peak_supply_current_after_edge(tmp_path, first, second):
+    time = grid(20, 0.01)
+    en = pwl(time, [(0, 0), (2.0, 0), (2.01, 3.3), (20, 3.3)])
+    table = wake_table(time, en, pwl(time, [(0, 0), (5, 1.2), (20, 1.2)]))
+    table["isup"] = pwl(time, [(0, 0), (1.0, 0.2), (1.5, 0), (2.5, first), (3, 0.01), (4, second),
+                               (5, 0.01), (20, 0.01)])
+    result = figures(tmp_path, "wake", table)
+    assert result["inrush_ma"] == pytest.approx(max(first, second) * 1e3, abs=1e-9)
+
+
+def test_wake_fails_without_supply_current(tmp_path):
+    time = grid(20, 0.01)
+    en = pwl(time, [(0, 0), (2.0, 0), (2.01, 3.3), (20, 3.3)])
+    table = wake_table(time, en, pwl(time, [(0, 0), (5, 1.2), (20, 1.2)]))
+    del table["isup"]
+    with pytest.raises(MeasureError, match="missing column isup"):
+        figures(tmp_path, "wake", table)
 
 
 def test_wake_fails_without_edge(tmp_path):
@@ -534,3 +566,13 @@ def test_plot_writes_png(tmp_path):
     header = target.read_bytes()[:24]
     assert header[:8] == b"\x89PNG\r\n\x1a\n"
     assert (int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")) == (600, 350)
+
+
+def test_plot_fails_on_short_run(tmp_path):
+    from potra import plot
+
+    time = grid(10, 0.01)
+    source = write_table(tmp_path / "wake.txt", wake_table(
+        time, pwl(time, [(0, 0), (2, 0), (2.01, 3.3), (10, 3.3)]), pwl(time, [(0, 0), (5, 1.2), (10, 1.2)])))
+    with pytest.raises(MeasureError, match="ends before 15 us"):
+        plot.plot_wake(source, tmp_path / "wake.png")

@@ -25,14 +25,13 @@ PINS = {
 }
 
 # Unit sizes
-MIRROR_W, MIRROR_L = "10u", "5u"
+MIRROR_W, MIRROR_L = "8u", "8u"
 BIAS_W, BIAS_L = "4u", "4u"
-Q1_UNITS, Q2_UNITS, Q3_UNITS = 16, 128, 8
-R1_SEGMENTS, R1_W, R1_L = 4, "10u", "66u"
-R2_SEGMENTS, R2_W, R2_L = 8, "2u", "34.2u"
-LIFT_SEGMENTS, LIFT_W, LIFT_L = 2, "2u", "50u"
+Q1_UNITS, Q2_UNITS, Q3_UNITS = 32, 128, 8
+R1_SEGMENTS, R1_W, R1_L = 4, "10u", "73u"
+R2_SEGMENTS, R2_W, R2_L = 8, "2u", "39.2u"
+LIFT_SEGMENTS, LIFT_W, LIFT_L = 2, "2u", "30u"
 STRING_UNITS, STRING_TAP, STRING_W, STRING_L = 43, 27, "1u", "47u"
-SOFT_UNITS = 4
 BREAKER_TAP = 15
 
 
@@ -105,11 +104,11 @@ def build():
         sheet.port(name, -600, -1300 + 40 * index)
 
     # PMOS mirror and bias legs
-    legs = [("M1A", "VP"), ("M1B", "VP"), ("M2", "VN"), ("M3", "VBG"),
-            ("M4", "NB"), ("M5", "IB1"), ("M6", "IB2")]
+    legs = [("M1A", "VP"), ("M1B", "VP"), ("M1C", "VP"), ("M1D", "VP"), ("M2", "VN"),
+            ("M3", "VBG"), ("M4", "NB"), ("M5", "IB1"), ("M6", "IB2")]
     for index, (name, drain) in enumerate(legs):
         sheet.mos("pmos", name, 300 * index, -1200, MIRROR_W, MIRROR_L, drain, "VG", "VIN", "VIN",
-                  "mirror unit, L=5u for match")
+                  "mirror unit, 64 um2 at 0.35 V overdrive for match")
 
     # Tail bias diode, two OTA tail units
     for index, name in enumerate(["M7A", "M7B"]):
@@ -124,10 +123,10 @@ def build():
 
     # Q1, diode under VP
     for index in range(Q1_UNITS):
-        sheet.npn(f"Q1_{index + 1}", 300 * (index % 8), -800 + 100 * (index // 8), "VP", "VP", "VE",
+        sheet.npn(f"Q1_{index + 1}", 300 * (index % 16), -900 + 100 * (index // 16), "VP", "VP", "VE",
                   f"Q1 unit {index + 1} of {Q1_UNITS}")
 
-    # Q2, diode under R1, eight times Q1
+    # Q2, diode under R1, four times Q1 at a quarter of its current
     for index in range(Q2_UNITS):
         sheet.npn(f"Q2_{index + 1}", 300 * (index % 16), -500 + 100 * (index // 16), "VQ2", "VQ2",
                   "VE", f"Q2 unit {index + 1} of {Q2_UNITS}")
@@ -154,29 +153,31 @@ def build():
               "latch breaker, W=20u to beat M1")
 
     # Slew balance
-    # VP is fed twice the current of VN, so it gets about twice the capacitance
-    # to rise with VN at wake. Without it the OTA sees VP lead, drags VG down
-    # and VBG overshoots to VIN.
-    sheet.mim("C3", 5300, -700, "36u", "36u", "VP", "VSS", "2p, balances VN")
+    # VP is fed four times the current of VN, so it gets about four times the
+    # capacitance, Q2's junctions included, to rise with VN at wake. Without it
+    # the OTA sees VP lead, drags VG down and VBG overshoots.
+    for index in range(6):
+        sheet.mim(f"C3{'ABCDEF'[index]}", 5300, -700 + 100 * index, "30u", "30u", "VP", "VSS",
+                  "1.35p unit, six balance VN")
 
     # R2 sets the zero-TC point
     chain(sheet, "R2_", R2_SEGMENTS, 5600, -1200, R2_W, R2_L, "VBG", "VQ3", "R2N",
           "R2 segment, length set by TC sweep")
 
-    # Tapped string, counted from VSS
+    # Tapped string, counted from VSS, VREF at the tap
+    def string_node(index):
+        if index == STRING_UNITS:
+            return "VBG"
+        return "VREF" if index == STRING_TAP else f"ST{index}"
+
     for index in range(STRING_UNITS):
-        upper = "VBG" if index == STRING_UNITS - 1 else f"ST{index + 1}"
-        lower = "VSS" if index == 0 else f"ST{index}"
+        upper = string_node(index + 1)
+        lower = "VSS" if index == 0 else string_node(index)
         sheet.rhigh(f"RS{index + 1}", 5900 + 300 * (index // 11), -1200 + 100 * (index % 11),
                     STRING_W, STRING_L, upper, lower, "string unit")
 
-    # Soft-start RC
-    chain(sheet, "RF", SOFT_UNITS, 7200, -1200, STRING_W, STRING_L, f"ST{STRING_TAP}", "VREF",
-          "RFN", "soft-start unit")
-    sheet.mim("C1", 7500, -1200, "26u", "26u", "VREF", "VSS", "1p soft-start")
-
     # Compensation, also ties VG to VIN at high frequency
-    sheet.mim("C2", 7800, -1200, "36u", "36u", "VIN", "VG", "dominant pole on VG")
+    sheet.mim("C2", 7800, -1200, "26u", "26u", "VIN", "VG", "dominant pole on VG, 1 pF")
 
     # Wire loads
     loads = [("VG", "20f"), ("VP", "10f"), ("VN", "10f"), ("VBG", "10f"), ("VREF", "10f"),

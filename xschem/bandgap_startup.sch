@@ -6,14 +6,15 @@ S {}
 E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=ENB}
-C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=VBG}
-C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VG}
-T {lift, L=200u for about 0.2 uA} 40 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M5 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/ipin.sym} -400 -320 0 0 {name=p26 lab=ENI}
+C {devices/ipin.sym} -400 -280 0 0 {name=p3 lab=ENB}
+C {devices/ipin.sym} -400 -240 0 0 {name=p4 lab=VBG}
+C {devices/iopin.sym} -400 -200 0 0 {name=p5 lab=VG}
+T {lift, about 1 uA. Its gate area is kept to 6 um2 because the channel charge that its drain gives up at the enable edge pulls X below ground, and its source is switched by ENI so that no gate edge couples in.} 40 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M5 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=p6 lab=X}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=p7 lab=ENB}
-C {devices/lab_pin.sym} 20 -430 0 0 {name=p8 lab=VIN}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=p7 lab=VSS}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=p8 lab=ENI}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=p9 lab=VIN}
 T {kick, L=20u limits it near 6 uA} 340 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=M4 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -25,13 +25,13 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=p14 lab=PB}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=p15 lab=VIN}
 C {devices/lab_pin.sym} 320 0 0 0 {name=p16 lab=VIN}
 T {tail, 14 units, below the sink current} 340 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=p17 lab=SA}
 C {devices/lab_pin.sym} 580 0 0 0 {name=p18 lab=XA}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=p19 lab=VIN}
 C {devices/lab_pin.sym} 620 0 0 0 {name=p20 lab=VIN}
-T {mirror input} 640 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M4 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror input, 40 um2 for offset} 640 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M4 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 30 0 0 {name=p21 lab=SB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=p22 lab=XA}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=p23 lab=VIN}
@@ -47,13 +47,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=M6 l=1u w=200u ng=20 m=1 model=
 C {devices/lab_pin.sym} 320 230 0 0 {name=p29 lab=FA}
 C {devices/lab_pin.sym} 280 200 0 0 {name=p30 lab=INP}
 C {devices/lab_pin.sym} 320 170 0 0 {name=p31 lab=TAIL}
-C {devices/lab_pin.sym} 320 200 0 0 {name=p32 lab=TAIL}
-T {input pair} 340 150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 200 0 0 {name=p32 lab=VIN}
+T {input pair, body on VIN so the moving tail does not couple into VREF} 340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M7 l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=p33 lab=FB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p34 lab=INN}
 C {devices/lab_pin.sym} 20 170 0 0 {name=p35 lab=TAIL}
-C {devices/lab_pin.sym} 20 200 0 0 {name=p36 lab=TAIL}
+C {devices/lab_pin.sym} 20 200 0 0 {name=p36 lab=VIN}
 T {input pair} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M8 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=p37 lab=XA}
@@ -97,31 +97,31 @@ C {sg13g2_pr/rhigh.sym} 1200 400 0 0 {name=R3 w=0.5e-6 l=78e-6 model=rhigh body=
 C {devices/lab_pin.sym} 1200 370 0 0 {name=p61 lab=OUT}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=p62 lab=VR}
 T {gain resistor, about 35 dB} 1220 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M13 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M13 l=4u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=p63 lab=NB}
 C {devices/lab_pin.sym} -20 600 0 0 {name=p64 lab=NB}
 C {devices/lab_pin.sym} 20 630 0 0 {name=p65 lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=p66 lab=VSS}
-T {IBIAS diode, L=2u for mirror match} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=M14 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {IBIAS diode, L=4u for mirror match} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=M14 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=p67 lab=PBC}
 C {devices/lab_pin.sym} 280 600 0 0 {name=p68 lab=NB}
 C {devices/lab_pin.sym} 320 630 0 0 {name=p69 lab=VSS}
 C {devices/lab_pin.sym} 320 600 0 0 {name=p70 lab=VSS}
 T {PMOS bias leg} 340 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M15 l=2u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M15 l=4u w=60u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=p71 lab=FA}
 C {devices/lab_pin.sym} 580 600 0 0 {name=p72 lab=NB}
 C {devices/lab_pin.sym} 620 630 0 0 {name=p73 lab=VSS}
 C {devices/lab_pin.sym} 620 600 0 0 {name=p74 lab=VSS}
-T {folding sink} 640 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=M16 l=2u w=30u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink, 240 um2 for offset} 640 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=M16 l=4u w=60u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 0 {name=p75 lab=FB}
 C {devices/lab_pin.sym} 880 600 0 0 {name=p76 lab=NB}
 C {devices/lab_pin.sym} 920 630 0 0 {name=p77 lab=VSS}
 C {devices/lab_pin.sym} 920 600 0 0 {name=p78 lab=VSS}
-T {folding sink} 940 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M17 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink, 240 um2 for offset} 940 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M17 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=p79 lab=VR}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=p80 lab=NB}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=p81 lab=VSS}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=p119 lab=PB}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=p120 lab=VIN}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=p121 lab=VIN}
 T {tail ready, one tail unit} 40 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1200 0 0 {name=M25 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1200 0 0 {name=M25 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=p122 lab=RDY}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=p123 lab=NB}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=p124 lab=VSS}
@@ -201,3 +201,49 @@ C {devices/lab_pin.sym} 580 1200 0 0 {name=p127 lab=ENB}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=p128 lab=VSS}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=p129 lab=VSS}
 T {ready clamp} 640 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=M27 l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=p130 lab=FB}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=p131 lab=SS}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=p132 lab=TAIL}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=p133 lab=VIN}
+T {soft-start input, the size of M7 so that the lower of SS and INN steers the tail} 40 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=M28 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1430 0 0 {name=p134 lab=SS}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=p135 lab=SSB}
+C {devices/lab_pin.sym} 320 1370 0 0 {name=p136 lab=VIN}
+C {devices/lab_pin.sym} 320 1400 0 0 {name=p137 lab=VIN}
+T {Soft-start source, a quarter unit. Its gate follows PB through R4 and C8, so the ramp starts with no slope and the loop takes hold gently.} 340 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1370 0 0 {name=p138 lab=SS}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=p139 lab=RDYB}
+C {devices/lab_pin.sym} 620 1430 0 0 {name=p140 lab=VSS}
+C {devices/lab_pin.sym} 620 1400 0 0 {name=p141 lab=VSS}
+T {Soft-start clamp. It holds SS at VSS until the tail is biased, because the tail edge couples SS up through M27 and the loop would then charge the output in a step.} 640 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=C6 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1370 0 0 {name=p142 lab=SS}
+C {devices/lab_pin.sym} 900 1430 0 0 {name=p143 lab=VSS}
+T {soft-start ramp, 1.5 pF} 940 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1370 0 0 {name=p144 lab=SS}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=p145 lab=VSS}
+T {SS wire} 1240 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=M30 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1430 0 0 {name=p146 lab=RDYB}
+C {devices/lab_pin.sym} 1480 1400 0 0 {name=p147 lab=RDY}
+C {devices/lab_pin.sym} 1520 1370 0 0 {name=p148 lab=VIN}
+C {devices/lab_pin.sym} 1520 1400 0 0 {name=p149 lab=VIN}
+T {ready inverter} 1540 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1400 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1370 0 0 {name=p150 lab=RDYB}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=p151 lab=RDY}
+C {devices/lab_pin.sym} 1820 1430 0 0 {name=p152 lab=VSS}
+C {devices/lab_pin.sym} 1820 1400 0 0 {name=p153 lab=VSS}
+T {ready inverter} 1840 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 1400 0 0 {name=R4 w=0.5e-6 l=100e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1370 0 0 {name=p154 lab=PB}
+C {devices/lab_pin.sym} 2100 1430 0 0 {name=p155 lab=SSB}
+T {soft-start delay, about 0.3 us with C8} 2140 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1400 0 0 {name=C8 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 1370 0 0 {name=p156 lab=VIN}
+C {devices/lab_pin.sym} 2400 1430 0 0 {name=p157 lab=SSB}
+T {soft-start delay, 1 pF} 2440 1350 0 0 0.2 0.2 {}

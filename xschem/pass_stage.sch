@@ -23,29 +23,29 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=p12 lab=ENI}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=p13 lab=VIN}
 C {devices/lab_pin.sym} 320 0 0 0 {name=p14 lab=VIN}
 T {gate pull-up} 340 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R1 w=0.5e-6 l=18.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R1 w=2e-6 l=78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=p15 lab=VOUT}
 C {devices/lab_pin.sym} 600 30 0 0 {name=p16 lab=T1}
-C {sg13g2_pr/rhigh.sym} 700 0 0 0 {name=R2 w=0.5e-6 l=18.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 0 0 0 {name=R2 w=2e-6 l=78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=p17 lab=T1}
 C {devices/lab_pin.sym} 700 30 0 0 {name=p18 lab=T2}
-C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R3 w=0.5e-6 l=18.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R3 w=2e-6 l=78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=p19 lab=T2}
 C {devices/lab_pin.sym} 800 30 0 0 {name=p20 lab=T3}
-C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=R4 w=0.5e-6 l=18.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=R4 w=2e-6 l=78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=p21 lab=T3}
 C {devices/lab_pin.sym} 900 30 0 0 {name=p22 lab=VFB}
 T {upper divider half} 600 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R5 w=0.5e-6 l=18.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R5 w=2e-6 l=78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=p23 lab=VFB}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=p24 lab=B1}
-C {sg13g2_pr/rhigh.sym} 1100 0 0 0 {name=R6 w=0.5e-6 l=18.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1100 0 0 0 {name=R6 w=2e-6 l=78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=p25 lab=B1}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=p26 lab=B2}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=R7 w=0.5e-6 l=18.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=R7 w=2e-6 l=78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=p27 lab=B2}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=p28 lab=B3}
-C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=R8 w=0.5e-6 l=18.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=R8 w=2e-6 l=78e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=p29 lab=B3}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=p30 lab=VSS}
 T {lower divider half, units interleaved with the upper half} 1000 -70 0 0 0.2 0.2 {}
