@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem-home)
 CONFIG := signoff/potra.toml
 
-.PHONY: all netlists wake test unit signoff case-lift mismatch-split clean
+.PHONY: all netlists wake test unit signoff case-lift mismatch-split crossings clean
 
 all: netlists
 
@@ -20,6 +20,18 @@ build/%.spice: xschem/%.sch
 	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N $*.spice $< >build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# Strip the wire loads from a drawn cell's netlist, which extraction replaces
+build/drawn/%.spice: build/%.spice
+	@mkdir -p build/drawn
+	grep -v cparasitic $< >$@
+
+# Draw a cell in Magic from its script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.magic.log 2>&1
+	@test -s $@ || { echo "no GDS from $<, see build/layout/$*.magic.log"; exit 1; }
 
 # Run the typical wake-up and plot it
 wake: netlists
@@ -56,6 +68,10 @@ mismatch-split: netlists
 	done
 	$(PYTHON) -m potra.mismatch report build/mismatch doc/mismatch_split.inc \
 	  "make mismatch-split on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+
+# Run each block's shortest bench at the crossings of the specification's ranges
+crossings: netlists
+	signoff sim corners/crossings.toml dc wake loop bandgap_loop --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

@@ -19,6 +19,11 @@ set wr_singlescale
 * on the output decays through the divider alone over milliseconds.
 optran 0 0 0 50n 100u 20u
 
+* Give every node a 1 Tohm shunt, because an npn13G2's inner collector node
+* floats while the supply ramps from zero and the transient then stopped with
+* a singular matrix in about one sample of a hundred.
+option rshunt=1e12
+
 * Sweep the load down from 10 mA
 dc iload 10m 0 -2.5m
 let vout = v(vout)

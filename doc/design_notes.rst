@@ -99,5 +99,84 @@ At the 1 ns enable edge, node X of the start-up falls to -0.62 V (ff_hot) to
 -0.68 V (ss_cold) and stays below -0.3 V for 10 ns to 55 ns, as the wake
 benches show. ENB turns on M5, whose 100 um2 gate draws its channel charge
 partly from X, and only the clamp's drain junction stops the fall. The kick
-still fires and releases at every corner, so no fix is taken yet. A smaller
-M5 gate area or more capacitance on X would reduce the dip.
+still fired and released at every corner. The next note gives the cause and
+the fix.
+
+Start-up node charge at enable
+------------------------------
+
+Moving M5's source to ENI and its gate to VSS did not remove the dip of X. It
+grew to -0.88 V, and removing the clamp M7 made it worse, so the charge came
+from M5 itself. The 0.5u/200u device gives up about 250 fC of channel charge
+through its drain when its channel forms, against some 40 fF on X. M5 is now
+0.3u/20u (6 um2), which dips X to -0.10 V to -0.13 V, at the cost of a lift
+current near 1 uA that M6 sinks once the reference runs.
+
+Soft-start through the error amplifier
+--------------------------------------
+
+A ramp on VREF bounds the wake inrush only if it is slow, and an RC slow
+enough settles too late for the 10 us wake. The ramp now charges a capacitor
+(SS) from a bias current, and SS drives a third input device of the error
+amplifier beside the VREF device, so the lower of SS and VREF sets the output.
+Four failures were met on the way.
+
+* A 20u SS device could not take the tail from the 200u VREF device at a
+  0.1 V difference in moderate inversion. It is now the size of M7.
+* The tail's step when the amplifier is biased coupled SS up by 0.15 V
+  through the SS device's gate, and the loop charged the output in a step. SS
+  is now clamped until the tail is biased (RDY).
+* The loop took hold of the ramp with a spike of 84 mA to 111 mA, because the
+  pass gate had to fall from VIN through its threshold while SS already rose.
+  The SS source's gate now follows its bias through an RC of about 0.3 us, so
+  the ramp starts with no slope and the spike is gone (36 mA at tt).
+* The input pair's wells sat on the tail, which rises with SS, so the wells
+  coupled VREF up by up to 50 mV through the 900 kOhm string and VOUT
+  overshot to 1.22 V. The input devices' wells are now on VIN.
+
+The RC on VREF was removed, because its 1 pF held that coupled charge for
+microseconds and it no longer sets the wake rate.
+
+Bandgap overshoot with the larger OTA
+-------------------------------------
+
+With 1600 um2 OTA inputs, a 4:1 mirror and 4u/16u mirror units, VBG
+overshot to 1.3 V at wake and settled in 5 us, so VREF was still high when SS
+crossed it. The OTA inputs are now 800 um2, the tail two units, the mirror
+units 8u/8u, the VG capacitor 1 pF and the VP balance capacitor six 1.35 pF
+units, to match VP's four times larger current. VBG then settles within
+3.5 us at tt.
+
+Operating point at no load
+--------------------------
+
+ngspice keeps the end of the optran transient as the operating point. At no
+load any charge left on the output decays only through the divider, with a
+time constant of 43 ms, so a wake overshoot during the ramp read as a no-load
+output of 1.39 V with the pass device off. The dc bench now starts at 10 mA and
+sweeps down to 0 mA. A variant with a 10 us ramp fell into the zero-current
+state after its first point, so the ramp stays at 20 us.
+
+Singular matrix in the operating-point transient
+------------------------------------------------
+
+About one mismatch sample in a hundred stopped the optran transient with
+"timestep too small" after a singular matrix at an npn13G2's inner collector
+node. The dc bench now sets ``rshunt`` to 1 Tohm on every node, which takes
+picoamperes and let the failing samples run.
+
+Output after the bias trim
+--------------------------
+
+R1 and R2 were lengthened by 10% together to bring the quiescent current from
+79 uA back to 72 uA. VBE3 at the lower current took VOUT 14 mV low, so R2 was
+lengthened by a further 4% (39.2u segments), which also flattened the
+temperature drift.
+
+Wake time of an output that never rose
+--------------------------------------
+
+With the start-up's kick disabled, the output stayed near 0 V, yet the wake
+measurement reported 34 us at tt, because the output settled at once within
+2% of its own final level. The measurement now fails when the output ends
+below 0.5 V.

@@ -68,8 +68,8 @@ that covers it. Where a row is not met yet it is listed in ``signoff/pending``.
        0.1 V at tt and 0.25 V at ff_hot and stays above 1.26 V for about 3 ms
        at no load.
      - serious
-     - Soft-start RC on VREF, current-limited kick, gate held at VIN until the
-       buffer is biased
+     - Soft-start ramp on a third input of the error amplifier (see row 15),
+       current-limited kick, gate held at VIN until the buffer is biased
      - own rows ``wake_peak`` and ``rewake_peak``
    * - 8
      - EN has no hysteresis. On an EN rising at 1 V/ms the wake inrush moves
@@ -101,3 +101,60 @@ that covers it. Where a row is not met yet it is listed in ``signoff/pending``.
      - ``make case-lift`` (at 85 C a 0.1% mirror error moves VBG by 0.21 mV
        with the shared lift and by 3.2 mV with separate lifts),
        ``vout_low_mismatch`` and ``vout_high_mismatch``
+
+The first whole circuit was read as netlists and waveforms in a second review,
+which found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The divider dominates the output's mismatch. Its eight rhigh units of
+       0.5 um by 18.5 um have 1.6% sigma each, which gives 7 mV of sigma at
+       VOUT at ff_hot, and ``vout_high_mismatch`` misses by 0.9 mV.
+     - serious
+     - Units 2 um by 78 um with the same resistance (0.4% a unit)
+     - ``make mismatch-split`` (divider row of the mismatch table),
+       ``vout_low_mismatch``, ``vout_high_mismatch``
+   * - 13
+     - Errors referred to the core's delta VBE reach VBG multiplied by about
+       6. The OTA, Q1 and Q2 and the M2 to M3 mirror together give 8 to 10 mV
+       of sigma at VOUT.
+     - serious
+     - Q1 of 32 units at four times Q2's current (M1 of four mirror units),
+       mirror units of 8u by 8u at 0.35 V overdrive, OTA loads in strong
+       inversion, larger folding sinks and mirror in the error amplifier
+     - the mismatch table, the mismatch rows, the 300-sample runs in the
+       mismatch record
+   * - 14
+     - Start-up node X falls to -0.62 V to -0.68 V for 10 to 55 ns at every
+       enable edge, so the clamp's drain junction injects electrons into the
+       substrate that the npn13G2 collectors share.
+     - moderate
+     - M5's gate area cut from 100 um2 to 6 um2, its source on ENI and its
+       gate on VSS, so no gate edge couples into X
+     - own row ``kick_dip`` (at least -300 mV) at every corner
+   * - 15
+     - The wake inrush is 65 mA to 220 mA from the supply, because the
+       0.3 us soft-start on VREF is short against the output's charge time and
+       the pass gate falls to 0.7 V during wake.
+     - moderate
+     - A soft-start capacitor charged by a bias current drives a third input
+       device of the error amplifier, and the lower of it and VREF sets the
+       output. The source's gate follows its bias through an RC, so the ramp
+       starts with no slope, and the clamp releases only once the tail is
+       biased.
+     - own row ``wake_inrush`` (at most 80 mA) at every corner,
+       ``wake_time_10us``
+   * - 16
+     - The typical wake-up plot spans 71 us while the wake is over in 8 us,
+       and shows no EN.
+     - minor
+     - The plot shows the first 15 us with EN, VREF, VOUT and the pass gate
+     - the README plot, written by ``potra/plot.py``

@@ -15,6 +15,8 @@ MIN_ROWS = 2
 MIN_WINDOW_SAMPLES = 2
 # A logic node that swings less than this has no edge worth timing.
 MIN_LOGIC_SWING = 0.1
+# An output that ends below this never woke, so it has no wake time.
+MIN_WAKE_OUTPUT = 0.5
 # ngspice prints a sweep end such as 1e5 with ten digits, so allow that much slack.
 EDGE_SLACK = 1e-6
 INCREASING_SCALES = ("time", "frequency")
@@ -155,11 +157,19 @@ def final_mean(time, signal):
     return window_mean(time, signal, time[-1] - FINAL_WINDOW)
 
 
+def woken(time, vout):
+    final = final_mean(time, vout)
+    if final < MIN_WAKE_OUTPUT:
+        raise MeasureError(f"output never rises (final {final:.3g} V)")
+
+
 def wake_time(time, en, vout):
+    woken(time, vout)
     return settle_time(time, vout, rising_edges(time, en, "en")[0]) * 1e6
 
 
 def rewake_time(time, en, vout):
+    woken(time, vout)
     return settle_time(time, vout, rising_edges(time, en, "en")[-1]) * 1e6
 
 
@@ -326,6 +336,9 @@ BENCHES = {
         ("startup_gate_mv", startup_gate, ("time", "kick")),
         ("kick_dip_mv", kick_dip, ("time", "en", "kick")),
         ("inrush_ma", wake_inrush, ("time", "en", "isup")),
+    ),
+    "reference_wake": (
+        ("vref_wake_us", wake_time, ("time", "en", "vref")),
     ),
     "rewake": (
         ("vout_peak", peak_after_enable, ("time", "en", "vout")),

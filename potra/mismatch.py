@@ -202,7 +202,9 @@ def report(runs, run_name):
                + ("within 20%." if within else "which is outside 20%, so the groups interact "
                   "or the sample count leaves their sum uncertain."))
     samples = ", ".join(str(count) for count in sorted(counts))
-    lines = [f"The split below was made by ``{run_name}`` ({samples} samples a group, dc bench, "
+    lines = [".. Written by potra/mismatch.py (make mismatch-split). Run it again rather than",
+             "   editing this file.", "",
+             f"The split below was made by ``{run_name}`` ({samples} samples a group, dc bench, "
              "ff_hot at 3.6 V, the highest output over 0 to 10 mA).", "", table, "", verdict]
     return "\n".join(lines) + "\n"
 

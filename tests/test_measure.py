@@ -191,6 +191,24 @@ def test_wake_fails_without_supply_current(tmp_path):
         figures(tmp_path, "wake", table)
 
 
+def test_reference_wake_settle(tmp_path):
+    time = grid(20, 0.005)
+    en = pwl(time, [(0, 0), (1.0, 0), (1.01, 3.3), (20, 3.3)])
+    # The reference overshoots to 0.7 V and enters 0.6 V +-2% when it falls through 0.612 V.
+    vref = pwl(time, [(0, 0), (1.005, 0), (2.005, 0.7), (3.005, 0.6), (20, 0.6)])
+    result = figures(tmp_path, "reference_wake", {"time": time, "en": en, "vref": vref})
+    assert result["vref_wake_us"] == pytest.approx(1.0 + 0.88, abs=1e-6)
+
+
+def test_wake_fails_when_output_never_rises(tmp_path):
+    time = grid(40, 0.01)
+    en = pwl(time, [(0, 0), (2.0, 0), (2.01, 3.3), (40, 3.3)])
+    # A dead output settles at once into 2% of its own final level.
+    vout = 1e-7 * (1 - np.exp(-time / (5 * US)))
+    with pytest.raises(MeasureError, match="never rises"):
+        figures(tmp_path, "wake", wake_table(time, en, vout))
+
+
 def test_wake_fails_without_edge(tmp_path):
     time = grid(10, 0.01)
     table = wake_table(time, 3.3 + 0 * time, 1.2 + 0 * time)

@@ -27,8 +27,8 @@ PINS = {
 # Unit sizes
 MIRROR_W, MIRROR_L = "8u", "8u"
 BIAS_W, BIAS_L = "4u", "4u"
-Q1_UNITS, Q2_UNITS, Q3_UNITS = 32, 128, 8
-R1_SEGMENTS, R1_W, R1_L = 4, "10u", "73u"
+Q1_UNITS, Q2_UNITS, Q3_UNITS = 32, 256, 8
+R1_SEGMENTS, R1_W, R1_L = 5, "10u", "73u"
 R2_SEGMENTS, R2_W, R2_L = 8, "2u", "39.2u"
 LIFT_SEGMENTS, LIFT_W, LIFT_L = 2, "2u", "30u"
 STRING_UNITS, STRING_TAP, STRING_W, STRING_L = 43, 27, "1u", "47u"
@@ -126,14 +126,14 @@ def build():
         sheet.npn(f"Q1_{index + 1}", 300 * (index % 16), -900 + 100 * (index // 16), "VP", "VP", "VE",
                   f"Q1 unit {index + 1} of {Q1_UNITS}")
 
-    # Q2, diode under R1, four times Q1 at a quarter of its current
+    # Q2, diode under R1, eight times Q1 at a quarter of its current
     for index in range(Q2_UNITS):
         sheet.npn(f"Q2_{index + 1}", 300 * (index % 16), -500 + 100 * (index // 16), "VQ2", "VQ2",
                   "VE", f"Q2 unit {index + 1} of {Q2_UNITS}")
 
     # Q3, diode under R2
     for index in range(Q3_UNITS):
-        sheet.npn(f"Q3_{index + 1}", 300 * index, 500, "VQ3", "VQ3", "VSS",
+        sheet.npn(f"Q3_{index + 1}", 300 * index, 1300, "VQ3", "VQ3", "VSS",
                   f"Q3 unit {index + 1} of {Q3_UNITS}")
 
     # PTAT resistor R1
@@ -183,7 +183,7 @@ def build():
     loads = [("VG", "20f"), ("VP", "10f"), ("VN", "10f"), ("VBG", "10f"), ("VREF", "10f"),
              ("NB", "10f"), ("IB1", "20f"), ("IB2", "20f")]
     for index, (net, value) in enumerate(loads):
-        sheet.wire_load(f"C{9 + index}", 300 * index, 800, net, value)
+        sheet.wire_load(f"C{9 + index}", 300 * index, 1500, net, value)
 
     return "\n".join(sheet.lines) + "\n"
 

@@ -11,13 +11,13 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=INP}
 C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=INN}
 C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=OUT}
 T {load, core mirror density at half a unit, strong inversion for offset} 40 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=p7 lab=MIR}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=p8 lab=MIR}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=p9 lab=VIN}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=p10 lab=VIN}
 T {load, core mirror density at half a unit, strong inversion for offset} 340 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M4 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M4 l=8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=p11 lab=OUT}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=p12 lab=MIR}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=p13 lab=VIN}

@@ -1,0 +1,27 @@
+Wake-up within 10 us (stretch row)
+==================================
+
+The soft-start that bounds the wake inrush to 80 mA charges its capacitor
+from a bias current, which is PTAT over rhigh. That current is 0.54 times its
+typical value at ss_cold and 1.8 times at ff_hot, so when the ramp is fast
+enough to wake within 10 us at ss_cold, the inrush at ff_hot passes 80 mA. The
+binding inrush row was kept, and the stretch row is missed at ss_cold.
+
+Attempt 1
+---------
+
+Soft-start source of a quarter bias unit (1u/1u from the amplifier's bias
+diode) into 1.5 pF, with a 0.3 us RC on the source's gate.
+``signoff sim signoff/potra.toml wake --samples 0`` on the schematic: wake
+6.17 us at tt, 11.87 us at ss_cold and 3.47 us at ff_hot, with an inrush of
+36.5, 22.1 and 65.1 mA.
+
+Attempt 2
+---------
+
+Soft-start source of one full bias unit (4u/1u, the same shape as the bias
+diode, so its ratio holds over corners) into five 1.35 pF units.
+``signoff sim signoff/potra.toml wake --samples 0`` on the schematic: wake
+6.49 us at tt, 12.72 us at ss_cold and 3.58 us at ff_hot, with an inrush of
+34.5, 20.9 and 62.0 mA. The ratio between the corners did not improve, so the
+design went back to attempt 1.
