@@ -6,8 +6,10 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem-home)
 CONFIG := signoff/potra.toml
+LAYOUTS := bandgap_core bandgap_ota bandgap_startup
+DRAWN_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 
-.PHONY: all netlists wake test unit signoff case-lift mismatch-split crossings clean
+.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot clean
 
 all: netlists
 
@@ -30,8 +32,28 @@ build/drawn/%.spice: build/%.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.magic.log 2>&1
 	@test -s $@ || { echo "no GDS from $<, see build/layout/$*.magic.log"; exit 1; }
+	$(PYTHON) layout/resistor_layers.py $@
+
+# Extract the core with its npn13G2 self-heating off, as in its schematic
+build/pex/bandgap_core.spice: build/layout/bandgap_core.gds build/bandgap_core.spice
+	signoff extract layout/extract.toml bandgap_core
+	$(PYTHON) layout/pex_selft.py build/extracted/bandgap_core.spice $@
+
+layout: $(LAYOUTS:%=build/layout/%.gds) build/pex/bandgap_core.spice
+
+# Check latch-up ties and wide-metal spacing on every drawn cell
+rules: layout
+	@for cell in $(LAYOUTS); do \
+	  echo "rules $$cell"; \
+	  $(PYTHON) -m potra.layout_rules build/layout/$$cell.gds $$cell || exit 1; \
+	done
+
+# Draw the picture of the core for the README
+layout-plot: build/layout/bandgap_core.gds
+	$(PYTHON) layout/plot_layout.py $< doc/bandgap_core.png 900
 
 # Run the typical wake-up and plot it
 wake: netlists
@@ -44,9 +66,10 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Run every check of the configuration
-signoff: netlists
+signoff: netlists layout rules
 	@echo "pending rows:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	signoff run $(CONFIG)
+	@for config in $(DRAWN_CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
 

@@ -180,3 +180,20 @@ With the start-up's kick disabled, the output stayed near 0 V, yet the wake
 measurement reported 34 us at tt, because the output settled at once within
 2% of its own final level. The measurement now fails when the output ends
 below 0.5 V.
+
+Self-heating in the extracted core
+----------------------------------
+
+The extracted netlist that the sign-off writes gives each npn13G2 only its
+``nx``, so the kit's default ``selft=1`` came back, and the dc bench at ff_hot
+stopped with "timestep too small" after "The temperature limiting function
+received NaN". ``layout/pex_selft.py`` now adds ``selft=0`` to every npn13G2
+of that netlist, as the schematic has it, and the core is signed off on the
+result (``extracted`` in its configurations).
+
+OTA loads in one row
+--------------------
+
+The first drawn OTA placed its loads as A B between dummies, because each load
+was one finger in the schematic, so their centroids were apart. Each load is
+now two fingers (4u/8u, ``ng=2``), drawn A B B A.

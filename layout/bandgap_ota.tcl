@@ -1,14 +1,5 @@
-# bandgap_ota: the bandgap's OTA, drawn in Magic (IHP SG13G2).
-# Run from build/layout (see the Makefile): writes bandgap_ota.gds there.
-#   M1 (MIR, INP, TAIL), M2 (OUT, INN, TAIL): NMOS w=40 l=20 ng=4 (fingers of 10 um)
-#   M3 (MIR, MIR, VIN), M4 (OUT, MIR, VIN):   PMOS w=4 l=8
-#   M5, M5B (TAIL, NB, VSS):                  NMOS w=4 l=4
-# Floor plan, bottom to top: tail pair; input pair as two rows of four fingers
-# (A B B A over B A A B) with a p+ tap between them; the loads in their n-well
-# under an n+ tap strip.  Drains and tails run on Metal2 tracks across the rows
-# to Metal1 risers at the sides (left: INP MIR TAIL, right: TAIL OUT); the INN
-# gate bus runs between the rows.  A p+ tap ring (VSS) surrounds the cell; ports
-# leave on Metal2 at the sides.
+# Bandgap OTA layout
+
 set cell bandgap_ota
 units microns
 drc off
@@ -69,7 +60,7 @@ proc ring {x1 y1 x2 y2 wd} {
     tap hvpsd hvpsc [expr {$x2-$wd}] $y1 $x2 $y2
 }
 
-# ---- Floor plan (um) --------------------------------------------------------
+# Floor plan (um)
 # x: ring, risers, dummy, input row, dummy, risers, ring
 set g 0.3    ;# diffusion gap from a dummy to its array
 set X0 4.8   ;# left edge of the input pair's left dummies
@@ -91,7 +82,7 @@ set H  [expr {$YN + 2.4}]                          ;# cell height
 array set rx [list INP 1.65 MIR 2.65 TAILL 3.65 TAILR [expr {$XR+[width 20 1]+1.15}] \
                   OUT [expr {$XR+[width 20 1]+2.15}]]
 
-# ---- Input pair M1 (A, gate INP) and M2 (B, gate INN) ------------------------
+# Input pair M1 (A, gate INP) and M2 (B, gate INN)
 # Matches M1 to M2: common centroid in x and y, the fingers interleaved
 # A B B A in the upper row over B A A B in the lower one, each device with two
 # fingers of each drain-source direction; one diffusion per row with the tail
@@ -182,7 +173,7 @@ foreach k {0 1 2 3} {
 hwire m2 $yg $rx(MIR) [finger $XL 8 3] 0.3
 via $rx(MIR) $yg
 
-# ---- Tail M5 and M5B ---------------------------------------------------------
+# Tail M5 and M5B
 # Matches M5 to M5B: side by side on one diffusion, sharing the drain (TAIL).
 mos tail nmos $XT $YT 4 4 2
 set y [expr {$YT+2}]
@@ -200,14 +191,14 @@ foreach {k dir} {0 -1 2 1} {                                ;# sources down to t
     vwire m1 $xo 0.6 [expr {$YT+3.68}]
 }
 
-# ---- Risers ------------------------------------------------------------------
+# Risers
 vwire m1 $rx(INP) $ginp(2) $ginp(1)
 vwire m1 $rx(MIR) [expr {$Y2+2}] [expr {$YL+1}]
 vwire m1 $rx(OUT) [expr {$Y2+8}] [expr {$YL+0.95}]
 vwire m1 $rx(TAILL) [expr {$YT+2}] [expr {$Y1+5}]
 vwire m1 $rx(TAILR) [expr {$YT+2}] [expr {$Y1+5}]
 
-# ---- Substrate ring (VSS) and ports ------------------------------------------
+# Substrate ring (VSS) and ports
 ring 0 0 $W $H 0.6
 hwire m2 $ginp(1) 0.15 $rx(INP) 0.3                            ;# INP out to the left
 set y [expr {$YN+0.2}]

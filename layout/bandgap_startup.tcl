@@ -1,12 +1,5 @@
-# bandgap_startup: start-up lift of the bandgap, drawn in Magic (IHP SG13G2).
-# Run from build/layout (see the Makefile): writes bandgap_startup.gds there.
-#   M5 PMOS w=0.3 l=20 (X, VSS, ENI; body VIN)   M4 NMOS w=0.5 l=20 (VG, X, VSS)
-#   M6 NMOS w=2 l=2 (X, VBG, VSS)                  M7 NMOS w=1 l=0.5 (X, ENB, VSS)
-# Rows, bottom to top: M4; M7 and M6 with their drains on one short Metal1
-# trunk (node X); M5 in its n-well, tapped under its middle.  The X trunk runs
-# straight from M5's drain to M4's gate, about 4.6 um, and M4 has its gate
-# contact on that side only.  A p+ tap ring (VSS) surrounds the cell; ports
-# leave on Metal2 stubs at the cell's sides.
+# Bandgap start-up layout
+
 set cell bandgap_startup
 units microns
 drc off

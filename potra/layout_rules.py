@@ -86,12 +86,13 @@ SEARCH_MIN_UM = 1.0
 GRID_DIVISOR = 2
 
 # A circle of radius d is drawn as a polygon of this many vertices inside it,
-# so a distance comes out at most d * (1 / cos(pi / 256) - 1), 1.5 nm at 20 um,
-# long. A coarser polygon first brackets the distance.
-CIRCLE_VERTICES = 256
-COARSE_CIRCLE_VERTICES = 32
+# so a distance comes out at most d * (1 / cos(pi / 64) - 1), 24 nm at 20 um,
+# long. A coarser polygon first brackets the distance. Finer polygons cost
+# minutes on the core's substrate grid, because each step is a Minkowski sum.
+CIRCLE_VERTICES = 64
+COARSE_CIRCLE_VERTICES = 8
 # Bisection of a distance stops within this many grid steps
-DISTANCE_RESOLUTION = 1
+DISTANCE_RESOLUTION = 10
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 

@@ -22,8 +22,9 @@ KIT_GDS = PDK / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"
 KIT_LAYER_PROPERTIES = PDK / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 needs_kit = pytest.mark.skipif(not KIT_GDS.is_file(), reason="no IHP SG13G2 kit under PDK_ROOT")
 
-# A distance figure is an upper bound within a few nm
-DISTANCE_TOLERANCE = 0.005
+# A distance figure is an upper bound, long by at most 24 nm at 20 um plus the
+# 10 nm bisection step
+DISTANCE_TOLERANCE = 0.04
 # A space figure is exact on the 1 nm grid
 SPACE_TOLERANCE = 0.0005
 
@@ -73,8 +74,8 @@ LU_B_CASES = {
 
 # Cases the check gets wrong, and why
 LU_B_MISSES = {
-    "slanted tie at exactly 20 um": "the circle about a tie is drawn as a 256-gon inside it, so a slanted "
-                                    "distance of exactly 20 um reads up to 1.5 nm long and fails",
+    "slanted tie at exactly 20 um": "the circle about a tie is drawn as a 64-gon inside it, so a slanted "
+                                    "distance of exactly 20 um reads up to 24 nm long and fails",
 }
 
 

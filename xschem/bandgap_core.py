@@ -21,7 +21,6 @@ PINS = {
     "npn13G2": {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)},
     "rhigh": {"P": (0, -30), "M": (0, 30)},
     "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
-    "cap_cpara": {"c0": (0, -30), "c1": (0, 30)},
 }
 
 # Unit sizes
@@ -81,10 +80,6 @@ class Sheet:
     def mim(self, name, x, y, w, l, top, bottom, note):
         attributes = f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X"
         self.device("cap_cmim", x, y, attributes, {"c0": top, "c1": bottom}, note)
-
-    def wire_load(self, name, x, y, net, value):
-        attributes = f"name={name} model=cparasitic C={value} spiceprefix=X"
-        self.device("cap_cpara", x, y, attributes, {"c0": net, "c1": "VSS"}, "wire load")
 
 
 def chain(sheet, prefix, count, x, y, w, l, top, bottom, node, note):
@@ -178,12 +173,6 @@ def build():
 
     # Compensation, also ties VG to VIN at high frequency
     sheet.mim("C2", 7800, -1200, "26u", "26u", "VIN", "VG", "dominant pole on VG, 1 pF")
-
-    # Wire loads
-    loads = [("VG", "20f"), ("VP", "10f"), ("VN", "10f"), ("VBG", "10f"), ("VREF", "10f"),
-             ("NB", "10f"), ("IB1", "20f"), ("IB2", "20f")]
-    for index, (net, value) in enumerate(loads):
-        sheet.wire_load(f"C{9 + index}", 300 * index, 1500, net, value)
 
     return "\n".join(sheet.lines) + "\n"
 

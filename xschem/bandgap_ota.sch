@@ -40,10 +40,6 @@ C {devices/lab_pin.sym} 170 -30 0 0 {name=p23 lab=TAIL}
 C {devices/lab_pin.sym} 130 0 0 0 {name=p24 lab=NB}
 C {devices/lab_pin.sym} 170 30 0 0 {name=p25 lab=VSS}
 C {devices/lab_pin.sym} 170 0 0 0 {name=p26 lab=VSS}
-T {wire load} 640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -230 0 0 {name=p27 lab=OUT}
-C {devices/lab_pin.sym} 600 -170 0 0 {name=p28 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 0 0 0 {name=M5B l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 -30 0 0 {name=p29 lab=TAIL}
 C {devices/lab_pin.sym} 430 0 0 0 {name=p30 lab=NB}

@@ -34,11 +34,3 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=p18 lab=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p19 lab=ENB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=p20 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=p21 lab=VSS}
-T {wire load} 640 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 -400 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -430 0 0 {name=p22 lab=X}
-C {devices/lab_pin.sym} 600 -370 0 0 {name=p23 lab=VSS}
-T {wire load} 640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 -200 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 600 -230 0 0 {name=p24 lab=VG}
-C {devices/lab_pin.sym} 600 -170 0 0 {name=p25 lab=VSS}

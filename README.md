@@ -8,9 +8,9 @@ start-up are part of the IP, so the wake-up you see in simulation is the whole
 circuit's, with no ideal source anywhere inside it.
 
 Every device is an sg13_hv MOS transistor, an npn13G2 bipolar, an rhigh
-resistor or a MIM capacitor of the kit. The circuit is at first-cut
-transistor level: it is not drawn yet, and every figure below comes from the
-schematic with estimated wire loads.
+resistor or a MIM capacitor of the kit. The bandgap core, its OTA and its
+start-up are drawn in Magic and simulated from their extracted netlists. The
+other blocks are simulated from their schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -21,7 +21,7 @@ schematic with estimated wire loads.
         │ bandgap_startup ──kick──> VG <── bandgap_ota <── VP, VN │
         │                           │                             │
         │                           v                             │
-        │                      bandgap_core ──> VBG, tap, soft-start ──> VREF 0.6 V
+        │                      bandgap_core ──> VBG, tap ──> VREF 0.6 V
         │                           └──> bias legs IB1, IB2       │
         └─────────────────────────────────────────────────────────┘
 
@@ -34,18 +34,23 @@ schematic with estimated wire loads.
 | Cell | Kind | Contents |
 |---|---|---|
 | `enable_buffer` | xschem | Schmitt input, weak pull-down on EN, ENI and ENB drivers |
-| `bandgap_core` | xschem, generated | PMOS mirror, Q1 (16 units) and Q2 (128 units) on a shared lift resistor, R1, M3 into R2 and Q3 (8 units), tapped string, soft-start RC, bias legs |
-| `bandgap_ota` | xschem | five-transistor OTA, NMOS inputs |
-| `bandgap_startup` | xschem | M5 lifts node X, M4 kicks VG low, M6 on VBG releases the kick |
-| `error_amp` | xschem | PMOS-input folded cascode, gain resistor to a pass replica |
+| `bandgap_core` | xschem, generated, drawn | PMOS mirror at 4:1, Q1 (32 units) and Q2 (256 units) on a shared lift resistor, R1, M3 into R2 and Q3 (8 units), tapped string, bias legs |
+| `bandgap_ota` | xschem, drawn | five-transistor OTA, NMOS inputs, two tail units |
+| `bandgap_startup` | xschem, drawn | M5 lifts node X from ENI, M4 kicks VG low, M6 on VBG releases the kick |
+| `error_amp` | xschem | PMOS-input folded cascode, gain resistor to a pass replica, soft-start input |
 | `gate_buffer` | xschem | PMOS source follower with a slew boost on its pull-up |
 | `pass_stage` | xschem | pass device, 2:1 divider, feed-forward capacitor, gate pull-up |
 | `bandgap` | SPICE | joins the three bandgap cells (`spice/bandgap.spice`) |
 | `potra` | SPICE | top level `potra VIN VSS EN VOUT` (`spice/potra.spice`) |
 
 `xschem/bandgap_core.sch` is written by `xschem/bandgap_core.py`, because
-its 152 bipolar units are each an instance of their own. Edit the script and
+its 296 bipolar units are each an instance of their own. Edit the script and
 run it again rather than editing the schematic.
+
+At wake the error amplifier follows the lower of VREF and a soft-start ramp
+(SS), a capacitor charged by a bias current once the amplifier is biased. The
+ramp sets the output's charge rate, so the supply current stays under 80 mA
+while the output rises.
 
 ## Pins
 
@@ -98,26 +103,54 @@ that is not met or not built yet is listed in `signoff/pending`, which
 `doc/wake_tt.png` is written by `potra/plot.py` from the typical wake-up run
 of the same sign-off run.
 
+## Layout
+
+The bandgap core, its OTA and its start-up are drawn in Magic, each by a
+script in `layout/` that places the kit's devices and draws their wires.
+`make layout` builds them into `build/layout/`, and `make rules` runs the
+project's own checks of LU.b (N+ outside a well within 20 um of a substrate
+tie) and of the wide-metal spacing rules on each of them.
+
+| Array | Matching |
+|---|---|
+| Q1 (32 units) and Q2 (256 units) | two-dimensional common centroid in an 18 by 16 grid, with a ring of dummy units, Q3 beside it |
+| core mirror, nine 8u/8u legs | one row, M1's four legs centred on M2, end dummies |
+| R1 and R2 | one array, R1's five segments between R2's pairs, shared centroid, end dummies |
+| string, 43 units | one row with end dummies |
+| OTA input pair | A B B A over B A A B, end dummies |
+| OTA loads | A B B A, end dummies |
+
+![Drawn bandgap core](doc/bandgap_core.png)
+
+`doc/bandgap_core.png` is written by `layout/plot_layout.py` from the built
+GDS (`make layout-plot`). The core is 307 um by 223 um.
+
+The sign-off's extraction gives each npn13G2 only its size, so the kit's
+self-heating comes back on, and the dc bench at ff_hot stops on it.
+`layout/pex_selft.py` sets `selft=0` on the extracted core, as the schematic
+does, and the core is signed off on that netlist.
+
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Python 3
-with the packages of `requirements.txt`, and `signoff`, the sign-off command
-that judges every row of the specification. Only a run that ends in
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-pending list.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic,
+Netgen, Python 3 with the packages of `requirements.txt` (KLayout's module
+among them), and `signoff`, the sign-off command that judges every row of the
+specification. Only a run that ends in SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the pending list.
 
 Run the typical wake-up, which prints its figures and writes
-`build/wake_tt.png` with VOUT, VREF and the pass gate:
+`build/wake_tt.png` with EN, VREF, VOUT and the pass gate over the first
+15 us:
 
     make wake
 
-Run the tests, which build every netlist from its schematic, run the
-measurement tests and then `signoff run signoff/potra.toml` whole:
+Run the tests, which build every netlist and layout from source, run the
+measurement and rule tests, the own layout rules, and then `signoff run` on
+`signoff/potra.toml` and on the configuration of each drawn cell:
 
     make test
 
-The whole sign-off run takes about 20 minutes on 8 cores. `.ci/run` installs
-what the tests need and calls `make test`.
+`.ci/run` installs what the tests need and calls `make test`.
 
 ## Files
 
@@ -125,11 +158,18 @@ what the tests need and calls `make test`.
 |---|---|
 | `xschem/` | leaf cells |
 | `spice/` | hand-written upper levels |
+| `layout/` | Magic scripts of the drawn cells, the GDS fix for rhigh, the extraction's self-heating setting and the layout picture |
 | `benches/` | ngspice decks, one for each bench of the sign-off |
-| `potra/` | measurements that turn bench tables into figures, and the plot |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | tests of the measurements, and review cases in `tests/cases/` |
-| `doc/` | design review, design notes |
+| `potra/` | measurements that turn bench tables into figures, the mismatch split, the own layout rules and the plot |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `corners/` | the configuration of the crossings, run outside CI |
+| `tests/` | tests of the measurements, review cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review, design notes, mismatch record, crossings, attempts at missed rows |
 
-`make case-lift` runs the review case of the lift resistors
-(`tests/cases/lift_mismatch.sp`) at 85 C.
+These targets run outside CI, because they take longer:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make mismatch-split` | dc at ff_hot and 3.6 V, 100 samples with one device group varying at a time | `doc/mismatch.rst` |
+| `make crossings` | wake, dc, loop at 10 mA and bandgap loop at six crossings of the ranges | `doc/crossings.rst` |
+| `make case-lift` | the review case of the lift resistors at 85 C (`tests/cases/lift_mismatch.sp`) | `doc/design_review.rst`, row 11 |
