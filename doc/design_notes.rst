@@ -178,8 +178,10 @@ Wake time of an output that never rose
 
 With the start-up's kick disabled, the output stayed near 0 V, yet the wake
 measurement reported 34 us at tt, because the output settled at once within
-2% of its own final level. The measurement now fails when the output ends
-below 0.5 V.
+2% of its own final level. An output that ends below 0.5 V now gets the run's
+length after the enable edge as its wake time, a lower bound that fails the
+50 us row. A first fix that stopped the measurement with an error instead was
+not caught as a fault by the sign-off, which needs a figure that fails.
 
 Self-heating in the extracted core
 ----------------------------------

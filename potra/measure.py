@@ -15,7 +15,7 @@ MIN_ROWS = 2
 MIN_WINDOW_SAMPLES = 2
 # A logic node that swings less than this has no edge worth timing.
 MIN_LOGIC_SWING = 0.1
-# An output that ends below this never woke, so it has no wake time.
+# An output that ends below this never woke within the run.
 MIN_WAKE_OUTPUT = 0.5
 # ngspice prints a sweep end such as 1e5 with ten digits, so allow that much slack.
 EDGE_SLACK = 1e-6
@@ -157,20 +157,20 @@ def final_mean(time, signal):
     return window_mean(time, signal, time[-1] - FINAL_WINDOW)
 
 
-def woken(time, vout):
-    final = final_mean(time, vout)
-    if final < MIN_WAKE_OUTPUT:
-        raise MeasureError(f"output never rises (final {final:.3g} V)")
+def wake_from(time, vout, edge):
+    # An output that never rose settles at once within 2% of its own final level,
+    # so it gets the run's length after the edge instead, a lower bound of its wake.
+    if final_mean(time, vout) < MIN_WAKE_OUTPUT:
+        return (time[-1] - edge) * 1e6
+    return settle_time(time, vout, edge) * 1e6
 
 
 def wake_time(time, en, vout):
-    woken(time, vout)
-    return settle_time(time, vout, rising_edges(time, en, "en")[0]) * 1e6
+    return wake_from(time, vout, rising_edges(time, en, "en")[0])
 
 
 def rewake_time(time, en, vout):
-    woken(time, vout)
-    return settle_time(time, vout, rising_edges(time, en, "en")[-1]) * 1e6
+    return wake_from(time, vout, rising_edges(time, en, "en")[-1])
 
 
 def peak_after_enable(time, en, vout):

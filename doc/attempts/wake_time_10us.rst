@@ -25,3 +25,17 @@ diode, so its ratio holds over corners) into five 1.35 pF units.
 6.49 us at tt, 12.72 us at ss_cold and 3.58 us at ff_hot, with an inrush of
 34.5, 20.9 and 62.0 mA. The ratio between the corners did not improve, so the
 design went back to attempt 1.
+
+Attempt 3
+---------
+
+Soft-start capacitor charged from VBG through a 2.7 MOhm rhigh resistor in
+place of the bias current, so that its rate follows 1/R alone (a spread of 2.2
+over the corners against 3.4) and falls as the load current rises.
+``signoff sim signoff/potra.toml wake --schematic --samples 0`` on a scratch
+copy of commit 317b30c with VBG brought out to the error amplifier: wake
+9.92 us at tt, 14.82 us at ss_cold and 6.53 us at ff_hot, with an inrush of
+59.2, 37.1 and 117.2 mA. The RC starts at its steepest, so the loop took hold
+with a spike again, and the exponential tail slowed the wake. The design stays
+at attempt 1, and the row stays missed at ss_cold with 12.1 us on the extracted
+core.
