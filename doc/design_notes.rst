@@ -199,3 +199,17 @@ OTA loads in one row
 The first drawn OTA placed its loads as A B between dummies, because each load
 was one finger in the schematic, so their centroids were apart. Each load is
 now two fingers (4u/8u, ``ng=2``), drawn A B B A.
+
+Reference overshoot on the extracted core
+-----------------------------------------
+
+Found in the wake waveforms of the CI run on commit 8247c9c and not fixed.
+With the core extracted, VREF overshoots at wake to 0.93 V at tt and 0.92 V at
+ss_cold (0.68 V on the schematic) for about a microsecond, and at ss_cold it
+then falls to 0.55 V, so VBG drops below M6's threshold and the kick fires a
+second time at 4 us before the reference settles. The output does not follow,
+because the soft-start is still below VREF then. At ff_hot the soft-start
+crosses VREF while it is still 9 mV high, and VOUT peaks at 1.212 V against a
+final 1.196 V. The extracted wiring of the Q2 array adds capacitance on VN, so
+VP's balance capacitor no longer matches it. A larger VP capacitance or a
+smaller VN wiring load is the fix to try.

@@ -63,45 +63,64 @@ while the output rises.
 
 ## Results
 
-The figures come from `signoff run signoff/potra.toml` on commit 31c2612,
-simulated on the schematic. The typical corner is tt at 3.3 V and 27 C. The
-worst column is the worst of tt, ss_cold (2.7 V, -40 C) and ff_hot (3.6 V,
-85 C) over the row's conditions. A mismatch row gives the mean less or plus
-three sigma of 30 samples.
+The figures come from `.ci/run` (`make test`) on a clean clone of commit
+8247c9c, which ran `signoff run` on `signoff/potra.toml` and on the three
+configurations of the drawn cells. In every row of `signoff/potra.toml` the
+bandgap core, its OTA and its start-up are simulated from their extracted
+layouts, and the other four blocks from their schematics (the sign-off calls
+such a figure "met on the schematic" because not every block is drawn). The
+typical corner is tt at 3.3 V and 27 C. The worst column is the worst of tt,
+ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 85 C) over the row's conditions. A
+mismatch row gives the mean less or plus three sigma of 30 samples.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| regulation_typical | 1.14 V to 1.26 V | 1.189 V | | met |
-| regulation | 1.14 V to 1.26 V | 1.189 V | 1.189 V | met |
-| vout_low | at least 1.14 V | 1.187 V | 1.187 V | met |
-| vout_high | at most 1.26 V | 1.212 V | 1.214 V | met |
-| vout_low_mismatch | at least 1.14 V | 1.151 V | 1.151 V | met |
-| vout_high_mismatch | at most 1.26 V | 1.254 V | 1.261 V (ff_hot) | missed, pending |
-| wake_time | at most 50 us | 5.0 us | 7.6 us (ss_cold) | met |
-| wake_time_mismatch | at most 50 us | 5.1 us | | met |
-| start_ramp | 1.14 V to 1.26 V | 1.189 V | 1.189 V | met |
-| undershoot | at most 60 mV | 22 mV | 25 mV (ff_hot) | met |
-| phase_margin | at least 45 deg | 75 deg | 59 deg (ss_cold, 10 mA) | met |
-| bandgap_phase_margin | at least 45 deg | 78 deg | 72 deg (ff_hot) | met |
-| psrr_1k | at least 40 dB | 58 dB | 54 dB (ss_cold) | met |
-| quiescent_current | at most 80 uA | 72 uA | | met |
-| shutdown_current | at most 1 uA (ff_hot) | | 0.033 uA | met |
+| regulation_typical | 1.14 V to 1.26 V | 1.190 V | | met |
+| regulation | 1.14 V to 1.26 V | 1.190 V | 1.187 V (ss_cold) | met |
+| vout_low | at least 1.14 V | 1.187 V | 1.187 V (tt, -40 C, 2.7 V) | met |
+| vout_high | at most 1.26 V | 1.217 V | 1.219 V (ff_hot, 85 C, 2.7 V) | met |
+| vout_low_mismatch | at least 1.14 V | 1.171 V | 1.169 V (ss_cold, 2.7 V) | met |
+| vout_high_mismatch | at most 1.26 V | 1.234 V | 1.244 V (ff_hot, 2.7 V) | met |
+| wake_time | at most 50 us | 6.2 us | 12.1 us (ss_cold) | met |
+| wake_time_mismatch | at most 50 us | 6.2 us | 6.2 us (tt, sample 2) | met |
+| start_ramp | 1.14 V to 1.26 V | 1.190 V | 1.187 V (ss_cold) | met |
+| undershoot | at most 60 mV | 22 mV | 34 mV (ff_hot) | met |
+| phase_margin | at least 45 deg | 75 deg (10 mA) | 66 deg (ss_cold, 10 mA) | met |
+| bandgap_phase_margin | at least 45 deg | 69 deg | 67 deg (ss_cold) | met |
+| psrr_1k | at least 40 dB | 53 dB | 49 dB (ss_cold) | met |
+| quiescent_current | at most 80 uA | 72.1 uA | | met |
+| shutdown_current | at most 1 uA (ff_hot) | | 0.032 uA | met |
 | model_agreement | at most 5 mV | | | not built, pending |
-| wake_time_10us (stretch) | at most 10 us | 5.0 us | 7.6 us (ss_cold) | met |
-| output_noise (stretch) | at most 80 uV | 263 uV | 263 uV | missed |
-| wake_peak | at most 1.26 V | 1.189 V | 1.191 V | met |
-| rewake_peak | at most 1.26 V | 1.209 V | 1.214 V | met |
-| kick_release | -100 mV to 100 mV | 5.1 mV | 5.1 mV | met |
+| wake_time_10us (stretch) | at most 10 us | 6.2 us | 12.1 us (ss_cold) | missed, three attempts |
+| output_noise (stretch) | at most 80 uV | 250 uV | 250 uV (tt) | missed |
+| wake_peak | at most 1.26 V | 1.192 V | 1.218 V (ff_hot) | met |
+| rewake_peak | at most 1.26 V | 1.211 V | 1.231 V (ff_hot) | met |
+| kick_release | -100 mV to 100 mV | 36 mV | 36 mV (tt) | met |
 | enable_ramp | no restart | 0 | 0 | met |
+| kick_dip | at least -300 mV | -114 mV | -121 mV (ff_hot) | met |
+| wake_inrush | at most 80 mA | 37 mA | 73 mA (ff_hot) | met |
 
-The last four rows are the project's own, from the design review. Every item
+The last six rows are the project's own, from the design review. The drawn
+cells' own configurations judge one row each, with that cell extracted and
+the others from their schematics, and each also passes the kit's DRC and LVS:
+
+| Configuration | Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|---|
+| `bandgap_core` | vref, -40 C to 85 C at 5 mA | 0.585 V to 0.615 V | 0.601 V | 0.604 V (ss_cold, 85 C) | met |
+| `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 68 deg | 59 deg (ff_hot) | met |
+| `bandgap_startup` | reference_wake | at most 10 us | 3.0 us | 3.6 us (ff_hot) | met |
+
+Both planted faults are caught: the start-up lift's gate tied to VIN fails
+`wake_time`, and a dropped via under one Q1 unit fails the core's LVS. The
+output's sigma under mismatch is 5.8 mV at ff_hot in 300 samples on the
+schematic, and its split by device group is in `doc/mismatch.rst`. Every item
 that is not met or not built yet is listed in `signoff/pending`, which
 `make signoff` prints first.
 
 ![Wake-up at tt into 120 ohm](doc/wake_tt.png)
 
 `doc/wake_tt.png` is written by `potra/plot.py` from the typical wake-up run
-of the same sign-off run.
+of the same sign-off run, and shows the first 15 us.
 
 ## Layout
 
