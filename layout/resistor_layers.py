@@ -1,13 +1,4 @@
-"""Add to a GDS from Magic the rhigh layers that Magic leaves out.
-
-Magic writes an rhigh body without nSD (7/0) and EXTBlock (111/0); the kit's DRC wants nSD equal
-to pSD over the resistor (Rhi.b) and extraction wants EXTBlock over it.  In every cell that Magic
-named rhigh_*, this draws nSD as a copy of the cell's pSD and EXTBlock over pSD and SalBlock, as
-the kit's own rhigh cell has them.  The file is rewritten in place; running it again
-changes nothing, and a GDS without rhigh is left alone.
-
-    $PYTHON_EXE layout/resistor_layers.py build/layout/CELL.gds
-"""
+"""rhigh layers that Magic leaves out."""
 
 import sys
 

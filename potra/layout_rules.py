@@ -1,30 +1,4 @@
-"""Own layout rule checks for the project's IHP SG13G2 drawn cells.
-
-Two rules of the specification, checked with the klayout module:
-
-LU.b   Every part of an N+ area outside a well lies within 20 um of a
-       substrate tie.
-Wide-line spacing
-       The space beside a wide line: 0.22 um on Metal1 (line wider than
-       0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a
-       parallel run above 1 um; 0.6 um where both width and run pass 10 um;
-       5 um on TopMetal2 (wider than 5 um, run above 50 um).
-
-Layers, as the kit names them in libs.tech/klayout/tech/sg13g2.lyp and reads
-them in its DRC deck (drc/rule_decks/layers_def.drc, sg13g2_maximal.drc):
-Activ 1/0, Cont 6/0, nSD 7/0, nSD:block 7/21, Metal1 8/0, Metal2 10/0,
-pSD 14/0, IND 27/0, Metal3 30/0, NWell 31/0, PWell:block 46/21, Metal4 50/0,
-Metal5 67/0, TopMetal2 134/0.
-
-Usage: python3 -m potra.layout_rules GDS [TOPCELL]
-
-It prints each figure as `name = value` and a verdict line, and exits 0 when
-every rule holds, 1 when a rule fails and 2 when the check cannot run (no
-such file, not a GDSII stream, no cell, no such top cell, several top cells
-and none named, or nothing on the layers the rules read).  A figure
-`..._space_min_um = none` means no space where the rule applies was found
-below twice the rule's value (or below 1 um if that is more).
-"""
+"""Own layout rule checks."""
 
 import math
 import sys

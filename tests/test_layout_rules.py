@@ -1,4 +1,4 @@
-"""Layout rule check tests: LU.b and wide-line spacing on small layouts with known answers."""
+"""Layout rule tests."""
 
 import math
 import os

@@ -1,9 +1,4 @@
-"""Small GDS layouts with known answers for the layout rule checks.
-
-The tests write them into a temporary folder; run this file as
-`python3 tests/cases/rule_layouts.py FOLDER` to write every case there
-for a look in KLayout. Lengths are in um, on a 1 nm database unit.
-"""
+"""Layouts for the layout rule tests."""
 
 import sys
 from pathlib import Path
