@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=p33 lab=FB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p34 lab=INN}
 C {devices/lab_pin.sym} 20 170 0 0 {name=p35 lab=TAIL}
 C {devices/lab_pin.sym} 20 200 0 0 {name=p36 lab=VIN}
-T {input pair} 40 150 0 0 0.2 0.2 {}
+T {input pair, body on VIN} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M8 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=p37 lab=XA}
 C {devices/lab_pin.sym} 580 200 0 0 {name=p38 lab=PBC}
