@@ -1,0 +1,242 @@
+"""Output error and noise model."""
+
+import math
+import os
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.integrate import trapezoid
+from scipy.interpolate import interp1d
+
+from potra.measure import MeasureError, complex_column, columns, read_table
+
+FULL_LOAD = 10e-3
+NOISE_BAND = (10.0, 100e3)
+TEMPERATURES = (("cold", -40.0), ("room", 27.0), ("hot", 85.0))
+# Fewer sweep points than this inside the output range gives no gain fit.
+MIN_FIT_POINTS = 3
+
+
+@dataclass
+class Spectrum:
+    frequency: np.ndarray
+    values: np.ndarray
+
+    def at(self, frequency):
+        if frequency[0] < self.frequency[0] * (1 - 1e-6) or frequency[-1] > self.frequency[-1] * (1 + 1e-6):
+            raise MeasureError(f"spectrum covers {self.frequency[0]:g} to {self.frequency[-1]:g} Hz,"
+                               f" not {frequency[0]:g} to {frequency[-1]:g} Hz")
+        log_f = np.log(self.frequency)
+        if np.iscomplexobj(self.values):
+            magnitude = interp1d(log_f, np.log(np.abs(self.values)))(np.log(frequency))
+            phase = interp1d(log_f, np.unwrap(np.angle(self.values)))(np.log(frequency))
+            return np.exp(magnitude + 1j * phase)
+        return interp1d(log_f, self.values)(np.log(frequency))
+
+
+@dataclass
+class Blocks:
+    # Bandgap
+    vref: float
+    vref_temperature: dict
+    vref_noise: Spectrum
+    # Error amplifier with the gate buffer
+    vref_in: float
+    vfb_sweep: np.ndarray
+    vea_sweep: np.ndarray
+    replica_sweep: np.ndarray
+    gate_sweep: np.ndarray
+    amplifier: Spectrum
+    amplifier_noise: Spectrum
+    # Divider
+    ratio: float
+    divider: Spectrum
+    tap_noise: Spectrum
+    # Pass device
+    pass_gate: np.ndarray
+    pass_current: np.ndarray
+    pass_stage: Spectrum
+
+
+# Amplifier parameters
+
+def balance_point(blocks):
+    """Input and output where the output meets the replica's level."""
+    difference = blocks.vea_sweep - blocks.replica_sweep
+    sign_change = np.nonzero(np.diff(difference >= 0))[0]
+    if len(sign_change) != 1:
+        raise MeasureError(f"amplifier output meets the replica {len(sign_change)} times in the sweep, not once")
+    index = sign_change[0]
+    step = difference[index] - difference[index + 1]
+    fraction = difference[index] / step if step else 0.0
+    vfb = blocks.vfb_sweep[index] + fraction * (blocks.vfb_sweep[index + 1] - blocks.vfb_sweep[index])
+    vea = blocks.vea_sweep[index] + fraction * (blocks.vea_sweep[index + 1] - blocks.vea_sweep[index])
+    return vfb, vea
+
+
+def offset(blocks):
+    """Vos: the input step from VREF that brings VEA to the balance point."""
+    vfb, _ = balance_point(blocks)
+    return vfb - blocks.vref_in
+
+
+def balance_level(blocks):
+    """Vbal: the amplifier output at balance."""
+    return balance_point(blocks)[1]
+
+
+def gate_for_load(blocks, load):
+    """Pass gate voltage that gives a load current with the output at 1.2 V."""
+    order = np.argsort(blocks.pass_current)
+    current, gate = blocks.pass_current[order], blocks.pass_gate[order]
+    if not current[0] <= load <= current[-1]:
+        raise MeasureError(f"pass sweep gives {current[0] * 1e3:.3g} to {current[-1] * 1e3:.3g} mA,"
+                           f" not {load * 1e3:.3g} mA")
+    return float(np.interp(load, current, gate))
+
+
+def amplifier_output_for_load(blocks, load):
+    """VEA that holds the pass gate at its level for the load, through the buffer."""
+    gate = gate_for_load(blocks, load)
+    order = np.argsort(blocks.gate_sweep)
+    gate_sweep, vea_sweep = blocks.gate_sweep[order], blocks.vea_sweep[order]
+    if not gate_sweep[0] <= gate <= gate_sweep[-1]:
+        raise MeasureError(f"amplifier sweep reaches a gate of {gate_sweep[0]:.3f} to {gate_sweep[-1]:.3f} V,"
+                           f" not {gate:.3f} V")
+    return float(np.interp(gate, gate_sweep, vea_sweep))
+
+
+def gain(blocks):
+    """A: the slope of VEA over VFB across the outputs that 0 to full load need."""
+    low, high = sorted(amplifier_output_for_load(blocks, load) for load in (0.0, FULL_LOAD))
+    inside = (blocks.vea_sweep >= low) & (blocks.vea_sweep <= high)
+    if np.count_nonzero(inside) < MIN_FIT_POINTS:
+        # Widen a narrow range to its nearest sweep points
+        nearest = np.argsort(np.abs(blocks.vea_sweep - 0.5 * (low + high)))[:MIN_FIT_POINTS]
+        inside = np.zeros_like(inside)
+        inside[nearest] = True
+    slope, _ = np.polyfit(blocks.vfb_sweep[inside], blocks.vea_sweep[inside], 1)
+    return slope
+
+
+# Output voltage
+
+def output_voltage(vref, vos, vea, vbal, gain, ratio):
+    """VOUT = (VREF + Vos + (VEA - Vbal) / A) / ratio."""
+    return (vref + vos + (vea - vbal) / gain) / ratio
+
+
+def model_output(blocks, load=FULL_LOAD):
+    return output_voltage(blocks.vref, offset(blocks), amplifier_output_for_load(blocks, load),
+                          balance_level(blocks), gain(blocks), blocks.ratio)
+
+
+def drift_ppm(blocks):
+    """VREF box drift over the temperature range."""
+    values = list(blocks.vref_temperature.values())
+    span = TEMPERATURES[-1][1] - TEMPERATURES[0][1]
+    return (max(values) - min(values)) / blocks.vref_temperature["room"] / span * 1e6
+
+
+# Noise
+
+def band(points_per_decade=50):
+    low, high = NOISE_BAND
+    return np.logspace(math.log10(low), math.log10(high), int(points_per_decade * math.log10(high / low)) + 1)
+
+
+def loop_gain(blocks, frequency):
+    """T = -ratio x amplifier x pass, positive at low frequency."""
+    return -blocks.divider.at(frequency) * blocks.amplifier.at(frequency) * blocks.pass_stage.at(frequency)
+
+
+def closed_loop(blocks, frequency):
+    """From a source at the amplifier's input to VOUT: T / (1 + T) / ratio."""
+    loop = loop_gain(blocks, frequency)
+    return loop / (1 + loop) / blocks.divider.at(frequency)
+
+
+def noise_sources(blocks, frequency):
+    """Each source's density at VOUT, in V per root hertz."""
+    transfer = np.abs(closed_loop(blocks, frequency))
+    return {
+        "reference": transfer * blocks.vref_noise.at(frequency),
+        "amplifier": transfer * blocks.amplifier_noise.at(frequency),
+        "divider": transfer * blocks.tap_noise.at(frequency),
+    }
+
+
+def output_noise_density(blocks, frequency):
+    sources = noise_sources(blocks, frequency)
+    return np.sqrt(sum(density**2 for density in sources.values()))
+
+
+def rms(frequency, density):
+    """Integrated noise in volts."""
+    return math.sqrt(trapezoid(density**2, frequency))
+
+
+def output_noise(blocks):
+    frequency = band()
+    return rms(frequency, output_noise_density(blocks, frequency))
+
+
+# Bench tables
+
+def read_value(path, name):
+    """A 'name = value' line as ngspice's print writes it."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    for line in lines:
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            try:
+                number = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: {name} is not a number: {value.strip()}")
+            if not math.isfinite(number):
+                raise MeasureError(f"{path}: {name} is not finite")
+            return number
+    raise MeasureError(f"{path}: no {name}")
+
+
+def read_spectrum(path, *names):
+    table = read_table(path)
+    frequency, *values = columns(table, ("frequency",) + names, path)
+    if len(values) == 2:
+        return Spectrum(frequency, complex_column(*values))
+    if np.any(values[0] < 0):
+        raise MeasureError(f"{path}: negative noise density")
+    return Spectrum(frequency, values[0])
+
+
+def load_blocks(directory):
+    def path(name):
+        return os.path.join(directory, name)
+
+    amplifier_dc = read_table(path("error_amp_dc.txt"))
+    vfb, vea, replica, gate = columns(amplifier_dc, ("vfb", "vea", "replica", "gate"), path("error_amp_dc.txt"))
+    pass_dc = read_table(path("pass_dc.txt"))
+    pass_gate, pass_current = columns(pass_dc, ("gate", "iload"), path("pass_dc.txt"))
+    vtap = read_value(path("divider.txt"), "v(vfb)")
+    vout = read_value(path("divider.txt"), "v(vout)")
+    if vout <= 0:
+        raise MeasureError(f"{path('divider.txt')}: output held at {vout} V")
+
+    return Blocks(
+        vref=read_value(path("vref.txt"), "v(vref)"),
+        vref_temperature={name: read_value(path(f"vref_{name}.txt"), "v(vref)") for name, _ in TEMPERATURES},
+        vref_noise=read_spectrum(path("vref_noise.txt"), "vref_noise"),
+        vref_in=read_value(path("vref_in.txt"), "vref_in"),
+        vfb_sweep=vfb, vea_sweep=vea, replica_sweep=replica, gate_sweep=gate,
+        amplifier=read_spectrum(path("error_amp_ac.txt"), "gate_re", "gate_im"),
+        amplifier_noise=read_spectrum(path("error_amp_noise.txt"), "ea_noise"),
+        ratio=vtap / vout,
+        divider=read_spectrum(path("divider_ac.txt"), "ratio_re", "ratio_im"),
+        tap_noise=read_spectrum(path("divider_noise.txt"), "tap_noise"),
+        pass_gate=pass_gate, pass_current=pass_current,
+        pass_stage=read_spectrum(path("pass_ac.txt"), "pass_re", "pass_im"),
+    )

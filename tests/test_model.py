@@ -1,0 +1,236 @@
+"""Output model tests."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from potra import model, model_bench  # noqa: E402
+from potra.measure import MeasureError  # noqa: E402
+
+# Synthetic blocks: a linear amplifier of gain 50 and offset +2 mV, a buffer
+# level of 0.7 V, a pass device giving 20 mA per volt below 3.0 V
+VREF = 0.6
+VOS = 2e-3
+GAIN = 50.0
+VBAL = 1.8
+BUFFER = 0.7
+RATIO = 0.5
+
+
+def write_table(path, table):
+    """Write columns as ngspice's wrdata with wr_vecnames and wr_singlescale does."""
+    names = list(table)
+    data = np.column_stack([np.asarray(table[name], dtype=float) for name in names])
+    lines = [" " + "".join(f"{name:<18}" for name in names)[:-1]]
+    lines += ["".join(f"{value: .10e} " for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_blocks(folder, loop=1e6, vos=VOS, ratio=RATIO, density=100e-9):
+    """Tables of the block benches for the synthetic blocks."""
+    vfb = VREF + np.arange(-30e-3, 30.1e-3, 0.2e-3)
+    vea = VBAL + GAIN * (vfb - VREF - vos)
+    frequency = np.logspace(1, 7, 121)
+    flat = np.ones_like(frequency)
+
+    (folder / "vref.txt").write_text(f"v(vref) = {VREF}\n")
+    (folder / "vref_in.txt").write_text(f"vref_in = {VREF}\n")
+    for name, value in (("cold", 0.600), ("room", 0.601), ("hot", 0.6005)):
+        (folder / f"vref_{name}.txt").write_text(f"v(vref) = {value}\n")
+    (folder / "divider.txt").write_text(f"v(vfb) = {ratio * 1.2}\nv(vout) = 1.2\n")
+    write_table(folder / "vref_noise.txt", {"frequency": frequency, "vref_noise": density * flat})
+    write_table(folder / "error_amp_dc.txt", {"vfb": vfb, "vea": vea, "replica": VBAL * np.ones_like(vfb),
+                                              "gate": vea + BUFFER})
+    write_table(folder / "error_amp_ac.txt", {"frequency": frequency, "gate_re": loop * flat, "gate_im": 0 * flat})
+    write_table(folder / "error_amp_noise.txt", {"frequency": frequency, "ea_noise": 0 * flat})
+    write_table(folder / "divider_ac.txt", {"frequency": frequency, "ratio_re": ratio * flat, "ratio_im": 0 * flat})
+    write_table(folder / "divider_noise.txt", {"frequency": frequency, "tap_noise": 0 * flat})
+    gate = np.arange(3.3, 1.3, -5e-3)
+    write_table(folder / "pass_dc.txt", {"gate": gate, "iload": np.clip(3.0 - gate, 0, None) * 20e-3})
+    write_table(folder / "pass_ac.txt", {"frequency": frequency, "pass_re": -1 * flat, "pass_im": 0 * flat})
+    return folder
+
+
+@pytest.fixture
+def blocks(tmp_path):
+    return model.load_blocks(write_blocks(tmp_path))
+
+
+# Output equation
+
+def test_ideal_gain_gives_reference_over_ratio():
+    print("ideal gain")
+    assert model.output_voltage(0.6, 0.0, 1.5, 1.0, 1e12, 0.5) == pytest.approx(1.2, abs=1e-9)
+
+
+def test_finite_gain_moves_output_with_its_sign():
+    print("finite gain of 50 with VEA 0.5 V above balance")
+    assert model.output_voltage(0.6, 0.0, 1.5, 1.0, 50.0, 0.5) == pytest.approx(1.22, abs=1e-9)
+    assert model.output_voltage(0.6, 0.0, 0.5, 1.0, 50.0, 0.5) == pytest.approx(1.18, abs=1e-9)
+
+
+def test_divider_error_of_two_doubles_output():
+    print("divider ratio halved")
+    assert model.output_voltage(0.6, 0.0, 1.0, 1.0, 50.0, 0.25) == pytest.approx(2.4, abs=1e-9)
+
+
+def test_offset_adds_through_the_ratio():
+    print("offset of +2 mV")
+    assert model.output_voltage(0.6, 2e-3, 1.0, 1.0, 50.0, 0.5) == pytest.approx(1.204, abs=1e-9)
+
+
+# Block parameters from tables
+
+def test_amplifier_parameters(blocks):
+    print("offset, balance and gain of a linear amplifier")
+    assert model.offset(blocks) == pytest.approx(VOS, abs=1e-6)
+    assert model.balance_level(blocks) == pytest.approx(VBAL, abs=1e-6)
+    assert model.gain(blocks) == pytest.approx(GAIN, rel=1e-6)
+
+
+def test_negative_offset_keeps_its_sign(tmp_path):
+    print("offset of -2 mV")
+    blocks = model.load_blocks(write_blocks(tmp_path, vos=-VOS))
+    assert model.offset(blocks) == pytest.approx(-VOS, abs=1e-6)
+
+
+def test_pass_and_buffer_levels(blocks):
+    print("gate and VEA at full load")
+    assert model.gate_for_load(blocks, 10e-3) == pytest.approx(2.5, abs=1e-6)
+    assert model.amplifier_output_for_load(blocks, 10e-3) == pytest.approx(1.8, abs=1e-6)
+    assert model.amplifier_output_for_load(blocks, 0.0) == pytest.approx(2.3, abs=1e-6)
+
+
+def test_model_output(blocks):
+    print("model output of the synthetic blocks")
+    # VEA at full load equals the balance level, so only the offset remains
+    assert model.model_output(blocks) == pytest.approx((VREF + VOS) / RATIO, abs=1e-6)
+
+
+def test_load_outside_pass_sweep_fails(blocks):
+    print("load beyond the pass sweep")
+    with pytest.raises(MeasureError):
+        model.gate_for_load(blocks, 1.0)
+
+
+def test_drift():
+    print("box drift")
+    blocks = model.Blocks(**{name: None for name in model.Blocks.__dataclass_fields__})
+    blocks.vref_temperature = {"cold": 0.600, "room": 0.601, "hot": 0.6005}
+    assert model.drift_ppm(blocks) == pytest.approx(1e-3 / 0.601 / 125 * 1e6, rel=1e-9)
+
+
+# Noise
+
+def test_noise_with_high_loop_gain(blocks):
+    print("white reference noise, high loop gain")
+    # 100 nV per root hertz at VREF, 200 at VOUT, over 10 Hz to 100 kHz
+    expected = 200e-9 * math.sqrt(100e3 - 10)
+    assert model.output_noise(blocks) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_with_loop_gain_of_one(tmp_path):
+    print("white reference noise, loop gain of one")
+    # T / (1 + T) = 0.5 halves the density at VOUT
+    blocks = model.load_blocks(write_blocks(tmp_path, loop=2.0))
+    expected = 100e-9 * math.sqrt(100e3 - 10)
+    assert model.output_noise(blocks) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_split_sums_in_power(blocks):
+    print("split of the noise")
+    frequency = model.band()
+    sources = model.noise_sources(blocks, frequency)
+    total = model.output_noise_density(blocks, frequency)
+    assert np.allclose(total**2, sum(density**2 for density in sources.values()))
+    assert model.rms(frequency, sources["amplifier"]) == 0
+
+
+# Missing and garbled tables
+
+@pytest.mark.parametrize("name", ["vref.txt", "pass_dc.txt", "divider_noise.txt", "vref_hot.txt"])
+def test_missing_table_fails(tmp_path, name):
+    print(f"missing {name}")
+    (write_blocks(tmp_path) / name).unlink()
+    with pytest.raises(MeasureError):
+        model.load_blocks(tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    print("garbled amplifier sweep")
+    path = write_blocks(tmp_path) / "error_amp_dc.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        model.load_blocks(tmp_path)
+
+
+def test_garbled_value_fails(tmp_path):
+    print("garbled VREF")
+    (write_blocks(tmp_path) / "vref.txt").write_text("v(vref) = nan\n")
+    with pytest.raises(MeasureError):
+        model.load_blocks(tmp_path)
+
+
+def test_amplifier_that_never_balances_fails(tmp_path):
+    print("amplifier output above the replica across the sweep")
+    write_blocks(tmp_path)
+    path = tmp_path / "error_amp_dc.txt"
+    text = path.read_text().splitlines()
+    header, rows = text[0], [line.split() for line in text[1:]]
+    for row in rows:
+        row[2] = "5.0"
+    path.write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasureError):
+        model.offset(model.load_blocks(tmp_path))
+
+
+# Model bench
+
+def test_circuit_output_takes_the_full_load_row(tmp_path):
+    print("whole circuit at 10 mA")
+    write_table(tmp_path / "dc.txt", {"i-sweep": [0, 5e-3, 10e-3], "vout": [1.21, 1.2, 1.19]})
+    assert model_bench.circuit_output(tmp_path) == pytest.approx(1.19)
+    write_table(tmp_path / "dc.txt", {"i-sweep": [0, 5e-3], "vout": [1.21, 1.2]})
+    with pytest.raises(MeasureError):
+        model_bench.circuit_output(tmp_path)
+
+
+def test_compare_reports_error_both_ways(tmp_path):
+    print("model against circuit, circuit low and high")
+    write_blocks(tmp_path)
+    frequency = np.logspace(1, 5, 81)
+    write_table(tmp_path / "noise.txt", {"frequency": frequency, "onoise": 200e-9 * np.ones_like(frequency)})
+    for circuit, error in ((1.200, 4.0), (1.210, 6.0)):
+        write_table(tmp_path / "dc.txt", {"i-sweep": [0, 10e-3], "vout": [1.21, circuit]})
+        figures = model_bench.compare(tmp_path)
+        assert figures["vout_v"] == pytest.approx(1.204, abs=1e-6)
+        assert figures["error_mv"] == pytest.approx(error, abs=1e-3)
+
+
+def test_compose_keeps_title_and_resolves_includes(tmp_path):
+    print("deck composition")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Title line\n.include spice/bandgap.spice\nr1 a 0 1k\n.end\n")
+    lines = model_bench.compose(deck, "/h.spice", "/n.spice", {"vref_in": 0.6}).splitlines()
+    assert lines[:4] == ["Title line", ".include /h.spice", ".include /n.spice", ".param vref_in=0.6"]
+    assert lines[4] == f".include {ROOT / 'spice' / 'bandgap.spice'}"
+
+
+def test_simulation_error_fails(tmp_path):
+    print("ngspice error in a block deck")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "broken.sp").write_text("Broken deck\nx1 a 0 no_such_cell\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.simulate("broken", str(tmp_path), str(tmp_path / "header.spice"),
+                             str(tmp_path / "cells.spice"), benches=str(benches))
