@@ -6,10 +6,11 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem-home)
 CONFIG := signoff/potra.toml
+JOBS ?= 8
 LAYOUTS := bandgap_core bandgap_ota bandgap_startup
 DRAWN_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 
-.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot clean
+.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot model-mismatch clean
 
 all: netlists
 
@@ -91,6 +92,16 @@ mismatch-split: netlists
 	done
 	$(PYTHON) -m potra.mismatch report build/mismatch doc/mismatch_split.inc \
 	  "make mismatch-split on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+
+# Compare the model's output distribution under mismatch with the transistors' at tt
+MODEL_SAMPLES ?= 30
+MISMATCH_SAMPLES ?= 300
+model-mismatch: netlists layout
+	rm -rf build/model_mismatch
+	signoff sim $(CONFIG) model --corner tt --samples $(MODEL_SAMPLES) -j $(JOBS) --out build/model_mismatch/model
+	signoff sim $(CONFIG) dc --corner tt --at vdd=3.3 --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/model_mismatch/dc
+	$(PYTHON) -m potra.model_mismatch build/model_mismatch/model/spec/model build/model_mismatch/dc/spec/dc doc \
+	  "make model-mismatch on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 # Run each block's shortest bench at the crossings of the specification's ranges
 crossings: netlists
