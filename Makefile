@@ -9,7 +9,7 @@ CONFIG := signoff/potra.toml
 LAYOUTS := bandgap_core bandgap_ota bandgap_startup
 DRAWN_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 
-.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot clean
+.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot datasheet clean
 
 all: netlists
 
@@ -54,6 +54,10 @@ rules: layout
 # Draw the picture of the core for the README
 layout-plot: build/layout/bandgap_core.gds
 	$(PYTHON) layout/plot_layout.py $< doc/bandgap_core.png 900
+
+# Draw the datasheet's plots from the last full sign-off run
+datasheet:
+	$(PYTHON) -m potra.datasheet build/signoff/potra/spec doc/datasheet
 
 # Run the typical wake-up and plot it
 wake: netlists

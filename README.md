@@ -171,6 +171,32 @@ measurement and rule tests, the own layout rules, and then `signoff run` on
 
 `.ci/run` installs what the tests need and calls `make test`.
 
+Draw the datasheet's plots from the run tables of the last full sign-off run
+(`build/signoff/potra/spec`) into `doc/datasheet/`:
+
+    make datasheet
+
+| Plot | Contents | Bench |
+|---|---|---|
+| `wake.png` | VOUT and EN over the first 15 us at tt, ss_cold and ff_hot | wake |
+| `load.png` | VOUT from 0 to 10 mA at each corner's own temperature, one curve for each supply of the runs | dc |
+| `supply.png` | VOUT against the supply at 0 and 10 mA, from the same runs | dc |
+| `psrr.png` | supply rejection, 20 log10 of vin over vout, at 10 mA | psrr |
+| `loop.png` | loop gain magnitude and phase at 0 and 10 mA | loop |
+| `noise.png` | output noise density at tt, the circuit's and the model's split | noise, model |
+| `vref.png` | VREF at -40, 27 and 85 C at each corner | model |
+| `mismatch.png` | histogram of the output under mismatch, transistors and model | records in `doc/` |
+
+The noise split is read from `model_noise.txt` in the model bench's tt run
+(frequency, reference, amplifier, divider and model, in V per root hertz at
+VOUT), and VREF from `vref_cold.txt`, `vref_room.txt` and `vref_hot.txt` in
+its run at each corner. The histogram reads
+`doc/mismatch_vout_transistors.txt` and `doc/mismatch_vout_model.txt`, each a
+header line `vout` and then one value in volts a line, after any comment lines
+that begin with `#`. Every plot is drawn
+before any is written, so a missing or unreadable table makes the command
+name the file, write nothing and exit non-zero.
+
 ## Files
 
 | Path | Contents |
@@ -179,7 +205,7 @@ measurement and rule tests, the own layout rules, and then `signoff run` on
 | `spice/` | hand-written upper levels |
 | `layout/` | Magic scripts of the drawn cells, the GDS fix for rhigh, the extraction's self-heating setting and the layout picture |
 | `benches/` | ngspice decks, one for each bench of the sign-off |
-| `potra/` | measurements that turn bench tables into figures, the mismatch split, the own layout rules and the plot |
+| `potra/` | measurements that turn bench tables into figures, the mismatch split, the own layout rules, the wake plot and the datasheet plots |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `corners/` | the configuration of the crossings, run outside CI |
 | `tests/` | tests of the measurements, review cases in `tests/cases/`, planted faults in `tests/faults/` |
