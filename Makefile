@@ -10,7 +10,7 @@ JOBS ?= 8
 LAYOUTS := bandgap_core bandgap_ota bandgap_startup
 DRAWN_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 
-.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot model-mismatch datasheet clean
+.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot model-mismatch model-noise datasheet clean
 
 all: netlists
 
@@ -106,6 +106,12 @@ model-mismatch: netlists layout
 	signoff sim $(CONFIG) dc --corner tt --at vdd=3.3 --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/model_mismatch/dc
 	$(PYTHON) -m potra.model_mismatch build/model_mismatch/model/spec/model build/model_mismatch/dc/spec/dc doc \
 	  "make model-mismatch on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+
+# Split the output noise by source at every corner
+model-noise: netlists layout
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/model_noise
+	$(PYTHON) -m potra.model_noise build/model_noise/spec/model doc/model_noise.inc \
+	  "make model-noise on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 # Run each block's shortest bench at the crossings of the specification's ranges
 crossings: netlists

@@ -234,3 +234,56 @@ def test_simulation_error_fails(tmp_path):
     with pytest.raises(model_bench.SimulationError):
         model_bench.simulate("broken", str(tmp_path), str(tmp_path / "header.spice"),
                              str(tmp_path / "cells.spice"), benches=str(benches))
+
+
+# Records
+
+def test_mismatch_statistics_and_distribution(tmp_path):
+    print("block sigmas and the model's distribution")
+    from potra import model_mismatch
+    for index, vos in enumerate((0.0, 2e-3, 4e-3)):
+        folder = tmp_path / f"tt_sample_{index + 1}"
+        folder.mkdir()
+        write_blocks(folder, vos=vos)
+    samples = [model_mismatch.block_parameters(path) for path in model_mismatch.sample_folders(tmp_path)]
+    mean, sigma = model_mismatch.statistics(samples)
+    assert mean["vos"] == pytest.approx(2e-3, abs=1e-7)
+    assert sigma["vos"] == pytest.approx(2e-3, rel=1e-4)
+    assert sigma["vref"] == pytest.approx(0, abs=1e-12)
+    # A sigma of 2 mV at the input is 4 mV at VOUT through a ratio of 1/2
+    output = model_mismatch.model_distribution(mean, sigma, draws=200000)
+    assert output.std() == pytest.approx(4e-3, rel=0.02)
+    assert output.mean() == pytest.approx((VREF + 2e-3) / RATIO, abs=1e-4)
+    slope = model_mismatch.sensitivities(mean)
+    assert slope["vos"] == pytest.approx(1 / RATIO, rel=1e-4)
+    assert slope["ratio"] == pytest.approx(-(VREF + 2e-3) / RATIO**2, rel=1e-3)
+
+
+def test_mismatch_needs_samples(tmp_path):
+    print("no sample folders")
+    from potra import model_mismatch
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(MeasureError):
+        model_mismatch.sample_folders(tmp_path)
+    with pytest.raises(MeasureError):
+        model_mismatch.statistics([{"vref": 0.6, "vos": 0, "finite_gain": 0, "ratio": 0.5}])
+
+
+def test_mismatch_reads_either_sweep_name(tmp_path):
+    print("full-load output from both dc table layouts")
+    from potra import model_mismatch
+    write_table(tmp_path / "dc.txt", {"vsrc": [3.3, 3.3], "iload": [0, 10e-3], "vout": [1.21, 1.19]})
+    assert model_mismatch.full_load_output(tmp_path) == pytest.approx(1.19)
+    write_table(tmp_path / "dc.txt", {"i-sweep": [10e-3, 0], "vout": [1.18, 1.21]})
+    assert model_mismatch.full_load_output(tmp_path) == pytest.approx(1.18)
+    (tmp_path / "dc.txt").write_text(" iload vout\n 0 1.2\n 0.01 x\n")
+    with pytest.raises(MeasureError):
+        model_mismatch.full_load_output(tmp_path)
+
+
+def test_noise_record_needs_every_corner(tmp_path):
+    print("noise record with a corner missing")
+    from potra import model_noise
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(MeasureError):
+        model_noise.split(tmp_path)
