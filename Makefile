@@ -58,7 +58,9 @@ layout-plot: build/layout/bandgap_core.gds
 
 # Draw the datasheet's plots from the last full sign-off run
 datasheet:
+	@test -s build/signoff-run.txt || { echo "no sign-off run recorded, run make signoff first"; exit 1; }
 	$(PYTHON) -m potra.datasheet build/signoff/potra/spec doc/datasheet
+	$(PYTHON) -m potra.characteristics build/signoff/potra/spec doc/characteristics.inc "$$(cat build/signoff-run.txt)"
 
 # Run the typical wake-up and plot it
 wake: netlists
@@ -73,7 +75,9 @@ unit:
 # Run every check of the configuration
 signoff: netlists layout rules
 	@echo "pending rows:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
+	@rm -f build/signoff-run.txt
 	signoff run $(CONFIG)
+	@echo "make signoff on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')" >build/signoff-run.txt
 	@for config in $(DRAWN_CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff

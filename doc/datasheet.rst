@@ -1,0 +1,228 @@
+POTRA datasheet
+===============
+
+POTRA is a 1.2 V low-dropout regulator for the core domain of a
+microcontroller, built as hard IP on IHP SG13G2. It takes a 2.7 V to 3.6 V
+supply and delivers up to 10 mA. When EN is low it draws well under 1 uA, and
+when EN rises it is in regulation within a few microseconds. Its bandgap
+reference and the reference's three-transistor start-up are part of the IP,
+so you need no external reference, bias or power-on-reset to use it.
+
+Every device is one of the kit's sg13_hv MOS transistors, npn13G2 bipolars,
+rhigh resistors or MIM capacitors. The bandgap core, its OTA and its start-up
+are drawn in Magic, pass DRC and LVS, and every figure below is simulated with
+those three blocks extracted from their layout.
+
+Block diagram
+-------------
+
+::
+
+   EN ──> enable_buffer ──ENI/ENB──> every block (clamps in shutdown)
+
+          ┌──────────────────────── bandgap ────────────────────────┐
+          │ bandgap_startup ──kick──> VG <── bandgap_ota <── VP, VN │
+          │                           │                             │
+          │                           v                             │
+          │                      bandgap_core ──> VBG, tap ──> VREF 0.6 V
+          │                           └──> bias legs IB1, IB2       │
+          └─────────────────────────────────────────────────────────┘
+
+   VREF ──(-) error_amp ──VEA──> gate_buffer ──GATE──> pass_stage ──┬──> VOUT 1.2 V
+   VFB  ──(+)                                                       │
+     ^                                                              │
+     └───────────────── 2:1 rhigh divider, feed-forward MIM ────────┘
+
+The bandgap holds VREF at 0.6 V. The error amplifier compares VREF with half
+of the output, taken from an rhigh divider, and drives the gate of a
+common-source PMOS pass device through a PMOS source follower. The follower
+keeps the gate pole far above the loop's unity-gain frequency at full load,
+so the output capacitor alone sets the dominant pole. At wake the error
+amplifier follows the lower of VREF and a soft-start ramp (SS), which limits
+the supply current while the output capacitor charges.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Range
+     - Description
+   * - VIN
+     - 2.7 V to 3.6 V
+     - Supply. It is also the logic level of EN.
+   * - VSS
+     - 0 V
+     - Ground and substrate.
+   * - EN
+     - 0 V or VIN
+     - High enables the regulator. Schmitt input with a weak pull-down.
+   * - VOUT
+     - 1.2 V, 0 to 10 mA
+     - Regulated output. It needs the output capacitor below.
+
+Using POTRA
+-----------
+
+Output capacitor
+   Place 100 nF from VOUT to VSS with an ESR of at most 20 mohm. The
+   capacitor sets the loop's dominant pole, so the phase margin in the table
+   holds for this value. Every figure below was simulated with exactly this
+   capacitor and ESR.
+
+Supply path
+   The figures include a supply path of 1 nH and 0.2 ohm from the source to
+   VIN, which stands for a bond wire and the package. Keep the path to VIN
+   at least this good, because no longer path was simulated.
+
+Enable
+   Drive EN to VIN to enable the regulator and to VSS to shut it down. The
+   input is a Schmitt trigger with a weak pull-down, so a floating EN keeps
+   POTRA off. EN may rise as slowly as 1 V/ms, and it may also be tied to VIN,
+   in which case POTRA starts as the supply ramps. In shutdown every internal
+   node is clamped, so each wake starts from the same state, including a
+   re-enable while VOUT is still charged.
+
+Wake-up
+   When EN rises, the start-up kicks the bandgap into its working point, the
+   reference settles, and the soft-start brings VOUT up at a bounded rate. At
+   the fast corner the supply current during wake stays under 80 mA with the
+   100 nF capacitor and a 120 ohm load.
+
+Load
+   POTRA sources 0 to 10 mA. It has no current limit and no output discharge
+   in shutdown, so keep the load within the range and expect VOUT to decay
+   through the load once EN falls.
+
+Electrical characteristics
+--------------------------
+
+The table gives each figure at the three corners of the sign-off: tt (3.3 V,
+27 C), ss_cold (slow devices, 2.7 V, -40 C) and ff_hot (fast devices, 3.6 V,
+85 C). Typical is the tt figure. Minimum and maximum are over the three
+corners and over the row's conditions, where it has any. Unless stated
+otherwise, the load is 10 mA (120 ohm at wake), with the board above.
+
+.. include:: characteristics.inc
+
+Typical curves
+--------------
+
+The plots are written by ``potra/datasheet.py`` (``make datasheet``) from the
+run tables of the same sign-off run as the table above.
+
+.. image:: datasheet/wake.png
+   :alt: Wake-up at tt, ss_cold and ff_hot
+
+Wake-up into 120 ohm at the three corners. EN rises at 1 us.
+
+.. image:: datasheet/load.png
+   :alt: Output voltage over load
+
+Output voltage over load, at each corner's temperature and at 2.7 V and
+3.6 V.
+
+.. image:: datasheet/supply.png
+   :alt: Output voltage over supply
+
+Output voltage over supply at 0 and 10 mA.
+
+.. image:: datasheet/psrr.png
+   :alt: Supply rejection over frequency
+
+Supply rejection at 10 mA.
+
+.. image:: datasheet/loop.png
+   :alt: Loop gain and phase at 0 and 10 mA
+
+Loop gain and phase at 0 and 10 mA, measured by Tian's method between the
+divider tap and the amplifier input.
+
+.. image:: datasheet/noise.png
+   :alt: Output noise density with the model's split
+
+Output noise density at tt and 10 mA, from the whole circuit's ``.noise``,
+with the model's split by source.
+
+.. image:: datasheet/vref.png
+   :alt: VREF over temperature
+
+VREF at -40 C, 27 C and 85 C at each corner, from the model's bandgap bench.
+
+.. image:: datasheet/mismatch.png
+   :alt: Output under mismatch, transistors and model
+
+Output at 10 mA and tt under mismatch. The transistor histogram comes from
+samples of the whole circuit, and the model's from the sigmas of its block
+parameters (see Model below).
+
+.. image:: bandgap_core.png
+   :alt: Drawn bandgap core
+
+The drawn bandgap core, 307 um by 223 um.
+
+Model
+-----
+
+``potra/model.py`` explains the output from its blocks. The output at a load
+is
+
+.. math::
+
+   V_{OUT} = \frac{V_{REF} + V_{OS} + (V_{EA} - V_{BAL}) / A}{\beta}
+
+where VREF comes from the bandgap bench, VOS, VBAL and A from the error
+amplifier bench (with the gate buffer and pass gate as its load), VEA from the
+pass device's gate level for the load and the buffer's level, and beta from
+the divider bench. The output noise density is the sum in power of the
+reference's, the amplifier's (input-referred) and the divider tap's densities,
+each times the closed-loop transfer T / (1 + T) / beta, where the loop gain T
+is the product of the three blocks' measured responses. The model bench
+simulates the blocks and the whole circuit at the same corner and reports the
+difference at 10 mA.
+
+.. include:: model_noise.inc
+
+.. include:: model_mismatch.inc
+
+Changes from the source design
+------------------------------
+
+POTRA carries the regulator of "A Linear CMOS Low Drop-Out Voltage Regulator
+in a 0.6 um CMOS Technology" (M. Maadi) to SG13G2. These are the changes.
+
+8 V to 3.3 V devices
+   The source design runs from 8 V in a 0.6 um process (Section III, Table
+   II). POTRA uses the kit's 3.3 V sg13_hv devices and npn13G2 bipolars, so
+   the collector-emitter voltages of the bandgap stay below 1.2 V and every
+   device's headroom was recomputed for a 2.7 V supply.
+
+Fixed 1.2 V output
+   The source design has a user-selected 3 V or 5 V output with an external
+   divider resistor (Section II.D). POTRA has a fixed 1.2 V output from an
+   internal 2:1 rhigh divider with a feed-forward MIM capacitor.
+
+The 0.6 V feedback point
+   The source bandgap gives 1.16 V at its output (Section II.B). POTRA taps
+   its bandgap's resistor string at 0.6 V, so the error amplifier's PMOS
+   input pair works with its inputs near 0.6 V and the divider is 2:1.
+
+The buffer
+   The source design drives its 1000 um pass device straight from the folded
+   cascode (Section II.D). POTRA puts a PMOS source follower between the error
+   amplifier and the pass gate, so the gate pole stays well above the unity
+   gain frequency at full load, and it holds the error amplifier's gain near
+   35 dB with a resistor to a replica of the pass gate's level, so the output
+   moves little between 0 and 10 mA.
+
+Start-up, soft-start and enable
+   The source design uses a three-transistor start-up for its bandgap
+   (Section II.C), and POTRA keeps that technique. POTRA adds an enable with
+   clamps on every internal node, a switched source and a current limit on
+   the start-up kick so that it fires once at each wake and releases, and a
+   soft-start ramp on the error amplifier that bounds the inrush current.
+   The bandgap uses an NMOS-input OTA where the source design has a PMOS
+   mirror with an opamp (Section II.B), because a PMOS-input OTA cannot reach
+   the mirror's gate level at 2.7 V.

@@ -1,0 +1,180 @@
+"""Electrical characteristics table from a sign-off run."""
+
+import csv
+import math
+import sys
+from pathlib import Path
+
+from potra.measure import MeasureError
+from potra.model_bench import compare
+
+TYPICAL = "tt"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SOURCES = {"configured": "core extracted", "layout": "core extracted", "schematic": "schematic"}
+
+# Parameter, conditions, rows giving the minimum, the typical and the maximum, unit, format
+TABLE = (
+    ("Output voltage", "after wake-up, 120 ohm",
+     "regulation", "regulation", "regulation", "V", ".3f"),
+    ("Output voltage over load, supply and temperature", "0 to 10 mA, 2.7 V and 3.6 V, -40, 27 and 85 C",
+     "vout_low", None, "vout_high", "V", ".3f"),
+    ("Output voltage under mismatch", "mean less or plus 3 sigma of 30 samples, 0 to 10 mA",
+     "vout_low_mismatch", None, "vout_high_mismatch", "V", ".3f"),
+    ("Output voltage after a supply ramp", "VIN from 0 over 1 ms, EN tied to VIN",
+     "start_ramp", "start_ramp", "start_ramp", "V", ".3f"),
+    ("Wake-up time", "EN edge to within 2% of final, 120 ohm",
+     "wake_time", "wake_time", "wake_time", "us", ".1f"),
+    ("Output peak at wake-up", "120 ohm",
+     None, "wake_peak", "wake_peak", "V", ".3f"),
+    ("Output peak at re-enable", "no load, EN low for 2 us",
+     None, "rewake_peak", "rewake_peak", "V", ".3f"),
+    ("Supply current at wake-up", "peak, 120 ohm",
+     None, "wake_inrush", "wake_inrush", "mA", ".0f"),
+    ("Undershoot", "0 to 10 mA in 1 us",
+     None, "undershoot", "undershoot", "mV", ".0f"),
+    ("Phase margin", "0 and 10 mA",
+     "phase_margin", "phase_margin", None, "deg", ".0f"),
+    ("Bandgap loop phase margin", "",
+     "bandgap_phase_margin", "bandgap_phase_margin", None, "deg", ".0f"),
+    ("PSRR", "1 kHz, 10 mA",
+     "psrr_1k", "psrr_1k", None, "dB", ".0f"),
+    ("Quiescent current", "enabled, no load, tt only",
+     None, "quiescent_current", None, "uA", ".1f"),
+    ("Shutdown current", "EN low, ff_hot only",
+     None, None, "shutdown_current", "uA", ".3f"),
+    ("Output noise", "10 Hz to 100 kHz, 10 mA",
+     "output_noise", "output_noise", "output_noise", "uVrms", ".0f"),
+)
+
+# Figures of the model bench: parameter, conditions, figure, unit, format, source
+MODEL_TABLE = (
+    ("Output voltage, model", "10 mA", "vout_v", "V", ".4f", "model"),
+    ("Model against transistors", "output at 10 mA, magnitude", "error_mv", "mV", ".2f",
+     "model and transistors"),
+    ("VREF", "at the corner's temperature", "vref_v", "V", ".4f", "bandgap bench, core extracted"),
+    ("VREF drift", "box over -40 to 85 C", "drift_ppm", "ppm/K", ".0f", "bandgap bench, core extracted"),
+    ("Output noise, model", "10 Hz to 100 kHz, 10 mA", "noise_uvrms", "uVrms", ".0f", "model"),
+)
+
+
+def read_values(spec_dir):
+    """Row name to a list of (corner, value, netlist) from the run's values.csv."""
+    path = Path(spec_dir) / "values.csv"
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if not records or set(records[0]) < {"row", "where", "value", "netlist"}:
+        raise MeasureError(f"{path}: no rows with row, where, value and netlist")
+
+    values = {}
+    for number, record in enumerate(records, 2):
+        corner = record["where"].replace(",", " ").split()[0] if record["where"].strip() else ""
+        if corner not in CORNERS:
+            raise MeasureError(f"{path}:{number}: no corner in '{record['where']}'")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: value '{record['value']}' is not a number")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        values.setdefault(record["row"], []).append((corner, value, record["netlist"]))
+    return values
+
+
+def least(values, row):
+    return min(value for _, value, _ in values[row])
+
+
+def greatest(values, row):
+    return max(value for _, value, _ in values[row])
+
+
+def typical(values, row):
+    """The row's typical figure, the worst of its tt runs in the row's sense."""
+    found = [value for corner, value, _ in values[row] if corner == TYPICAL]
+    if not found:
+        raise MeasureError(f"row {row} has no value at {TYPICAL}")
+    return found
+
+
+def source(values, rows):
+    netlists = {SOURCES.get(netlist, netlist) for row in rows if row for _, _, netlist in values[row]}
+    return ", ".join(sorted(netlists))
+
+
+def characteristics(values):
+    lines = []
+    for title, conditions, low, typ, high, unit, form in TABLE:
+        missing = [row for row in (low, typ, high) if row and row not in values]
+        if missing:
+            raise MeasureError(f"no values of row {', '.join(missing)}")
+        typical_values = typical(values, typ) if typ else []
+        if len(typical_values) > 1:
+            # Give the typical span where the row has several tt runs
+            cells = [f"{min(typical_values):{form}} to {max(typical_values):{form}}"]
+        else:
+            cells = [f"{typical_values[0]:{form}}"] if typical_values else [""]
+        cells.insert(0, f"{least(values, low):{form}}" if low else "")
+        cells.append(f"{greatest(values, high):{form}}" if high else "")
+        lines.append((title, conditions, *cells, unit, source(values, (low, typ, high))))
+    return lines
+
+
+def model_characteristics(model_runs):
+    figures = {}
+    for corner in CORNERS:
+        folder = Path(model_runs) / corner
+        if not folder.is_dir():
+            raise MeasureError(f"{folder}: no model run")
+        figures[corner] = compare(folder)
+    lines = []
+    for title, conditions, name, unit, form, origin in MODEL_TABLE:
+        spread = [figures[corner][name] for corner in CORNERS]
+        lines.append((title, conditions, f"{min(spread):{form}}", f"{figures[TYPICAL][name]:{form}}",
+                      f"{max(spread):{form}}", unit, origin))
+    return lines
+
+
+def render(lines, run):
+    text = [
+        f".. Written by potra/characteristics.py from {run}.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Parameter",
+        "     - Conditions",
+        "     - Min",
+        "     - Typ",
+        "     - Max",
+        "     - Unit",
+        "     - From",
+    ]
+    for cells in lines:
+        text.append(f"   * - {cells[0]}")
+        text += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(text) + "\n"
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        print("usage: python3 -m potra.characteristics SPEC_DIR OUT RUN", file=sys.stderr)
+        return 2
+    spec_dir, target, run = arguments
+    try:
+        print(f"reading {spec_dir}/values.csv")
+        lines = characteristics(read_values(spec_dir))
+        print(f"reading the model runs in {spec_dir}/model")
+        lines += model_characteristics(Path(spec_dir) / "model")
+    except MeasureError as error:
+        print(f"characteristics: {error}", file=sys.stderr)
+        return 1
+    Path(target).write_text(render(lines, run))
+    print(f"wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
