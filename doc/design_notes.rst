@@ -213,3 +213,31 @@ crosses VREF while it is still 9 mV high, and VOUT peaks at 1.212 V against a
 final 1.196 V. The extracted wiring of the Q2 array adds capacitance on VN, so
 VP's balance capacitor no longer matches it. A larger VP capacitance or a
 smaller VN wiring load is the fix to try.
+
+Error amplifier sweep of the model bench
+----------------------------------------
+
+The model's error amplifier bench first swept VFB in 0.2 mV steps. At tt and
+ss_cold the sweep took about 20 s, but at ff_hot it ran for more than five
+minutes without finishing, and the command was stopped. The cause inside
+ngspice was not found. The sweep now takes 1 mV steps, which finish in 15 s
+at ff_hot and still give at least five points across the input span that 0 to
+10 mA needs (about 6 mV at ff_hot, 11 mV at ss_cold), where the gain is
+fitted.
+
+Correlated noise of the reference and the amplifier
+---------------------------------------------------
+
+The model sums the reference's density and the amplifier's input-referred
+density in power, as if they were independent. They are not, because the
+amplifier's bias current IB1 comes from the bandgap core, so the core's noise
+reaches VOUT through both. At tt the model is 4% below the circuit's
+``.noise`` (241 against 250 uVrms), but at ss_cold it is 21% above it (232
+against 192 uVrms). At 10 Hz and ss_cold the bandgap bench gives 5.1 uV/rtHz
+at VREF and the amplifier bench 1.1 uV/rtHz at its input, while the circuit
+gives 4.0 uV/rtHz referred to VREF, which is their difference. A variant of
+the bandgap bench with the amplifier's second input on a separate 0.6 V
+source moved VREF's density by less than 4%, so the amplifier's input load
+is not the cause. Cancellation of the core's noise between the two paths is
+the likely cause, but it was not shown directly, and the model keeps the sum
+in power. The noise figures carry no limit of the model's agreement.
