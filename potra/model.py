@@ -27,11 +27,12 @@ class Spectrum:
             raise MeasureError(f"spectrum covers {self.frequency[0]:g} to {self.frequency[-1]:g} Hz,"
                                f" not {frequency[0]:g} to {frequency[-1]:g} Hz")
         log_f = np.log(self.frequency)
+        wanted = np.clip(np.log(frequency), log_f[0], log_f[-1])
         if np.iscomplexobj(self.values):
-            magnitude = interp1d(log_f, np.log(np.abs(self.values)))(np.log(frequency))
-            phase = interp1d(log_f, np.unwrap(np.angle(self.values)))(np.log(frequency))
+            magnitude = interp1d(log_f, np.log(np.abs(self.values)))(wanted)
+            phase = interp1d(log_f, np.unwrap(np.angle(self.values)))(wanted)
             return np.exp(magnitude + 1j * phase)
-        return interp1d(log_f, self.values)(np.log(frequency))
+        return interp1d(log_f, self.values)(wanted)
 
 
 @dataclass

@@ -287,3 +287,12 @@ def test_noise_record_needs_every_corner(tmp_path):
     (tmp_path / "tt").mkdir()
     with pytest.raises(MeasureError):
         model_noise.split(tmp_path)
+
+
+def test_spectrum_outside_its_range_fails():
+    print("spectrum asked beyond its sweep")
+    spectrum = model.Spectrum(np.array([10.0, 100.0, 1000.0]), np.array([3.0, 2.0, 1.0]))
+    assert spectrum.at(np.array([100.0]))[0] == pytest.approx(2.0)
+    assert spectrum.at(np.array([1000.0 * (1 + 1e-9)]))[0] == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        spectrum.at(np.array([10.0, 2000.0]))
