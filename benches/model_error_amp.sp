@@ -33,6 +33,10 @@ set noaskquit
 * also has a zero-current solution.
 optran 0 0 0 50n 100u 20u
 
+* Give every node a 1 Tohm shunt, because an npn13G2's inner base node
+* can float in the operating-point transient and stop it on a singular matrix.
+option rshunt=1e12
+
 * Sweep the feedback input across the reference
 dc vstep -30m 30m 1m
 let vfb = v(inp)

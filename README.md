@@ -171,31 +171,42 @@ measurement and rule tests, the own layout rules, and then `signoff run` on
 
 `.ci/run` installs what the tests need and calls `make test`.
 
-Draw the datasheet's plots from the run tables of the last full sign-off run
-(`build/signoff/potra/spec`) into `doc/datasheet/`:
+Draw the datasheet's plots and its table of characteristics from the last
+`make signoff` run:
 
     make datasheet
 
-| Plot | Contents | Bench |
-|---|---|---|
-| `wake.png` | VOUT and EN over the first 15 us at tt, ss_cold and ff_hot | wake |
-| `load.png` | VOUT from 0 to 10 mA at each corner's own temperature, one curve for each supply of the runs | dc |
-| `supply.png` | VOUT against the supply at 0 and 10 mA, from the same runs | dc |
-| `psrr.png` | supply rejection, 20 log10 of vin over vout, at 10 mA | psrr |
-| `loop.png` | loop gain magnitude and phase at 0 and 10 mA | loop |
-| `noise.png` | output noise density at tt, the circuit's and the model's split | noise, model |
-| `vref.png` | VREF at -40, 27 and 85 C at each corner | model |
-| `mismatch.png` | histogram of the output under mismatch, transistors and model | records in `doc/` |
+`doc/datasheet.rst` is the user guide of POTRA. Its plots in
+`doc/datasheet/` and its table `doc/characteristics.inc` are written by
+`potra/datasheet.py` and `potra/characteristics.py` from the run tables of
+one sign-off run, which the table names.
 
-The noise split is read from `model_noise.txt` in the model bench's tt run
-(frequency, reference, amplifier, divider and model, in V per root hertz at
-VOUT), and VREF from `vref_cold.txt`, `vref_room.txt` and `vref_hot.txt` in
-its run at each corner. The histogram reads
-`doc/mismatch_vout_transistors.txt` and `doc/mismatch_vout_model.txt`, each a
-header line `vout` and then one value in volts a line, after any comment lines
-that begin with `#`. Every plot is drawn
-before any is written, so a missing or unreadable table makes the command
-name the file, write nothing and exit non-zero.
+## Model
+
+`potra/model.py` explains the output voltage and the output noise from the
+blocks. Its parameters come from four block benches (`benches/model_*.sp`)
+that the model bench simulates at each corner, each block loaded by its next
+stage: the bandgap with the error amplifier and gate buffer on VREF and its
+bias legs, the error amplifier with the gate buffer and the pass gate as its
+load, the divider with the amplifier's input on its tap, and the pass device
+into the output network. The output at a load is
+
+    VOUT = (VREF + Vos + (VEA - Vbal) / A) / beta
+
+where Vos and Vbal are the input and output at which the amplifier's output
+meets its replica, A is the gain fitted over the outputs that 0 to 10 mA
+need, VEA is the amplifier output that holds the pass gate at its level for
+the load, and beta is the divider's ratio. The output noise density is the
+power sum of the reference's, the amplifier's and the divider tap's
+densities, each times the closed-loop transfer T / (1 + T) / beta, with the
+loop gain T taken from the blocks' AC responses.
+
+The model bench (`python3 -m potra.model_bench`, bench `model`) then
+simulates the whole circuit at 10 mA at the same corner and prints the
+difference (`model.error_mv`, row `model_agreement`), the model's output
+(`model.vout_v`, own row `model_regulation`) and both noise figures.
+`python3 -m potra.model_bench --tables DIR` recomputes the figures from the
+tables of an earlier run.
 
 ## Files
 
@@ -217,4 +228,6 @@ These targets run outside CI, because they take longer:
 |---|---|---|
 | `make mismatch-split` | dc at ff_hot and 3.6 V, 100 samples with one device group varying at a time | `doc/mismatch.rst` |
 | `make crossings` | wake, dc, loop at 10 mA and bandgap loop at six crossings of the ranges | `doc/crossings.rst` |
+| `make model-mismatch` | the model bench at tt with 30 mismatch samples, and dc at tt and 3.3 V with 300 | `doc/model_mismatch.inc` and the two `doc/mismatch_vout_*.txt` |
+| `make model-noise` | the model bench at the three corners | `doc/model_noise.inc` |
 | `make case-lift` | the review case of the lift resistors at 85 C (`tests/cases/lift_mismatch.sp`) | `doc/design_review.rst`, row 11 |
