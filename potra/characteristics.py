@@ -10,7 +10,9 @@ from potra.model_bench import compare
 
 TYPICAL = "tt"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-SOURCES = {"configured": "core extracted", "layout": "core extracted", "schematic": "schematic"}
+# The sign-off calls a row "schematic" while any block is undrawn, so a row of
+# the whole regulator reads "schematic" although its core is extracted.
+SOURCES = {"configured": "core extracted, rest schematic", "schematic": "core extracted, rest schematic"}
 
 # Parameter, conditions, rows giving the minimum, the typical and the maximum, unit, format
 TABLE = (

@@ -36,7 +36,7 @@ def test_least_typical_greatest(tmp_path, order):
     lines = characteristics.characteristics(characteristics.read_values(write_values(tmp_path, rows)))
     title, conditions, low, typ, high, unit, origin = lines[0]
     assert (low, typ, high) == ("1.180", f"{order[0]:.3f}", "1.210")
-    assert origin == "core extracted"
+    assert origin == "core extracted, rest schematic"
 
 
 def test_typical_span_over_conditions(tmp_path):
