@@ -64,7 +64,7 @@ while the output rises.
 ## Results
 
 The figures come from `.ci/run` (`make test`) on a clean clone of commit
-8247c9c, which ran `signoff run` on `signoff/potra.toml` and on the three
+1f0853f, which ran `signoff run` on `signoff/potra.toml` and on the three
 configurations of the drawn cells. In every row of `signoff/potra.toml` the
 bandgap core, its OTA and its start-up are simulated from their extracted
 layouts, and the other four blocks from their schematics (the sign-off calls
@@ -90,7 +90,7 @@ mismatch row gives the mean less or plus three sigma of 30 samples.
 | psrr_1k | at least 40 dB | 53 dB | 49 dB (ss_cold) | met |
 | quiescent_current | at most 80 uA | 72.1 uA | | met |
 | shutdown_current | at most 1 uA (ff_hot) | | 0.032 uA | met |
-| model_agreement | at most 5 mV | | | not built, pending |
+| model_agreement | at most 5 mV | 0.90 mV | 0.90 mV (tt) | met |
 | wake_time_10us (stretch) | at most 10 us | 6.2 us | 12.1 us (ss_cold) | missed, three attempts |
 | output_noise (stretch) | at most 80 uV | 250 uV | 250 uV (tt) | missed |
 | wake_peak | at most 1.26 V | 1.192 V | 1.218 V (ff_hot) | met |
@@ -99,8 +99,10 @@ mismatch row gives the mean less or plus three sigma of 30 samples.
 | enable_ramp | no restart | 0 | 0 | met |
 | kick_dip | at least -300 mV | -114 mV | -121 mV (ff_hot) | met |
 | wake_inrush | at most 80 mA | 37 mA | 73 mA (ff_hot) | met |
+| model_regulation | 1.14 V to 1.26 V | 1.191 V | 1.188 V (ss_cold) | met |
 
-The last six rows are the project's own, from the design review. The drawn
+The last seven rows are the project's own, the first six from the design
+review and the last on the model's own output. The drawn
 cells' own configurations judge one row each, with that cell extracted and
 the others from their schematics, and each also passes the kit's DRC and LVS:
 
@@ -110,8 +112,10 @@ the others from their schematics, and each also passes the kit's DRC and LVS:
 | `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 68 deg | 59 deg (ff_hot) | met |
 | `bandgap_startup` | reference_wake | at most 10 us | 3.0 us | 3.6 us (ff_hot) | met |
 
-Both planted faults are caught: the start-up lift's gate tied to VIN fails
-`wake_time`, and a dropped via under one Q1 unit fails the core's LVS. The
+The three planted faults are caught: the start-up lift's gate tied to VIN
+fails `wake_time`, the divider's tap moved up by one unit moves the model's
+output to 0.95 V to 0.96 V and fails `model_regulation`, and a dropped via under one Q1
+unit fails the core's LVS. The
 output's sigma under mismatch is 5.8 mV at ff_hot in 300 samples on the
 schematic, and its split by device group is in `doc/mismatch.rst`. Every item
 that is not met or not built yet is listed in `signoff/pending`, which
