@@ -219,12 +219,12 @@ tables of an earlier run.
 | `xschem/` | leaf cells |
 | `spice/` | hand-written upper levels |
 | `layout/` | Magic scripts of the drawn cells, the GDS fix for rhigh, the extraction's self-heating setting and the layout picture |
-| `benches/` | ngspice decks, one for each bench of the sign-off |
+| `benches/` | ngspice decks, one for each bench of the sign-off, and the model's block benches (`model_*.sp`) |
 | `potra/` | measurements that turn bench tables into figures, the mismatch split, the own layout rules, the wake plot and the datasheet plots |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `corners/` | the configuration of the crossings, run outside CI |
 | `tests/` | tests of the measurements, review cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, mismatch record, crossings, attempts at missed rows |
+| `doc/` | datasheet with its plots, design review, design notes, mismatch and model records, crossings, attempts at missed rows |
 
 These targets run outside CI, because they take longer:
 
