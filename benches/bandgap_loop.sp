@@ -7,7 +7,8 @@ ven ensrc 0 dc {vdd}
 ren ensrc en 1k
 xen vin 0 en eni enb enable_buffer
 xbg vin 0 eni enb vref ib1 ib2 vgo vgi bandgap_open
-xea vin 0 eni enb vfb vref vea ib1 error_amp
+xfilt vin 0 eni enb nb pb vref vreff vlow vref_filter
+xea vin 0 eni enb vfb vreff vea ib1 nb pb vlow error_amp
 xbuf vin 0 eni enb vea gate ib2 gate_buffer
 xpass vin 0 eni gate vout vfb pass_stage
 rload vout 0 120

@@ -1,4 +1,4 @@
-POTRA model block: bandgap with its loads
+POTRA model block: bandgap and noise filter with their loads
 .include spice/bandgap.spice
 
 * Supply path and enable
@@ -8,11 +8,12 @@ ven ensrc 0 dc {vdd}
 ren ensrc en 1k
 xen vin 0 en eni enb enable_buffer
 
-* Reference
+* Reference and its filter
 xbg vin 0 eni enb vref ib1 ib2 bandgap
+xfilt vin 0 eni enb nb pb vref vreff vlow vref_filter
 
-* Next stages as loads, with both amplifier inputs on VREF
-xea vin 0 eni enb vref vref vea ib1 error_amp
+* Next stages as loads, with both amplifier inputs on the filtered reference
+xea vin 0 eni enb vreff vreff vea ib1 nb pb vlow error_amp
 xbuf vin 0 eni enb vea gate ib2 gate_buffer
 xpass vin 0 eni gate vout vfb pass_stage
 rload vout 0 120
@@ -26,24 +27,24 @@ set noaskquit
 * also has a zero-current solution.
 optran 0 0 0 50n 100u 20u
 
-* VREF and its noise at the corner's temperature
+* Filtered reference and its noise at the corner's temperature
 op
-print v(vref) > vref.txt
+print v(vreff) > vref.txt
 alter vsup acmag=1
-noise v(vref) vsup dec 20 10 100k
+noise v(vreff) vsup dec 20 10 100k
 setplot noise1
 let vref_noise = onoise_spectrum
 wrdata vref_noise.txt vref_noise
 
-* VREF at both ends of the temperature range and at room
+* Filtered reference at both ends of the temperature range and at room
 option temp=-40
 op
-print v(vref) > vref_cold.txt
+print v(vreff) > vref_cold.txt
 option temp=27
 op
-print v(vref) > vref_room.txt
+print v(vreff) > vref_room.txt
 option temp=85
 op
-print v(vref) > vref_hot.txt
+print v(vreff) > vref_hot.txt
 .endc
 .end

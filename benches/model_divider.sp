@@ -15,7 +15,7 @@ rout outsrc vout 1 noisy=0
 xpass vin 0 0 gate vout vfb pass_stage
 
 * Amplifier input on the tap
-xea vin 0 eni enb vfb vref vea ib1 error_amp
+xea vin 0 eni enb vfb vref vea ib1 nb pb 0 error_amp
 
 .control
 set wr_vecnames

@@ -19,7 +19,7 @@ vstep fbstep fbsrc dc 0
 rfb fbstep inp 100k noisy=0
 
 * Amplifier, buffer and the pass gate as its load
-xea vin 0 eni enb inp inn vea ib1 error_amp
+xea vin 0 eni enb inp inn vea ib1 nb pb 0 error_amp
 xbuf vin 0 eni enb vea gate ib2 gate_buffer
 xpass vin 0 eni gate vout vtap pass_stage
 rload vout 0 120

@@ -11,7 +11,7 @@ from potra.measure import MeasureError, measure
 
 KIT_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "npn13G2", "rhigh", "cap_cmim")
 CELLS = ("enable_buffer", "bandgap_core", "bandgap_ota", "bandgap_startup",
-         "error_amp", "gate_buffer", "pass_stage")
+         "error_amp", "gate_buffer", "pass_stage", "vref_filter")
 
 # Each group names instances by cell, without the netlist's X prefix
 GROUPS = (

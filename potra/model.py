@@ -36,7 +36,7 @@ class Spectrum:
 
 @dataclass
 class Blocks:
-    # Bandgap
+    # Bandgap and noise filter, taken at the filter's output
     vref: float
     vref_temperature: dict
     vref_noise: Spectrum
@@ -227,8 +227,8 @@ def load_blocks(directory):
         raise MeasureError(f"{path('divider.txt')}: output held at {vout} V")
 
     return Blocks(
-        vref=read_value(path("vref.txt"), "v(vref)"),
-        vref_temperature={name: read_value(path(f"vref_{name}.txt"), "v(vref)") for name, _ in TEMPERATURES},
+        vref=read_value(path("vref.txt"), "v(vreff)"),
+        vref_temperature={name: read_value(path(f"vref_{name}.txt"), "v(vreff)") for name, _ in TEMPERATURES},
         vref_noise=read_spectrum(path("vref_noise.txt"), "vref_noise"),
         vref_in=read_value(path("vref_in.txt"), "vref_in"),
         vfb_sweep=vfb, vea_sweep=vea, replica_sweep=replica, gate_sweep=gate,

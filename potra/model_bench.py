@@ -87,7 +87,7 @@ def write_noise_split(directory, blocks):
 def run(directory, header, netlist):
     # Simulate the blocks in the order their parameters need
     simulate("model_bandgap", directory, header, netlist)
-    vref = model.read_value(os.path.join(directory, "vref.txt"), "v(vref)")
+    vref = model.read_value(os.path.join(directory, "vref.txt"), "v(vreff)")
     write_value(directory, "vref_in", vref)
     simulate("model_error_amp", directory, header, netlist, {"vref_in": vref})
     simulate("model_divider", directory, header, netlist)

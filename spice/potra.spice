@@ -5,7 +5,8 @@
 .subckt potra_open VIN VSS EN VOUT VFBA VFBB
 xen VIN VSS EN ENI ENB enable_buffer
 xbg VIN VSS ENI ENB VREF IB1 IB2 bandgap
-xea VIN VSS ENI ENB VFBB VREF VEA IB1 error_amp
+xfilt VIN VSS ENI ENB NB PB VREF VREFF VLOW vref_filter
+xea VIN VSS ENI ENB VFBB VREFF VEA IB1 NB PB VLOW error_amp
 xbuf VIN VSS ENI ENB VEA GATE IB2 gate_buffer
 xpass VIN VSS ENI GATE VOUT VFBA pass_stage
 .ends potra_open

@@ -39,10 +39,10 @@ def write_blocks(folder, loop=1e6, vos=VOS, ratio=RATIO, density=100e-9):
     frequency = np.logspace(1, 7, 121)
     flat = np.ones_like(frequency)
 
-    (folder / "vref.txt").write_text(f"v(vref) = {VREF}\n")
+    (folder / "vref.txt").write_text(f"v(vreff) = {VREF}\n")
     (folder / "vref_in.txt").write_text(f"vref_in = {VREF}\n")
     for name, value in (("cold", 0.600), ("room", 0.601), ("hot", 0.6005)):
-        (folder / f"vref_{name}.txt").write_text(f"v(vref) = {value}\n")
+        (folder / f"vref_{name}.txt").write_text(f"v(vreff) = {value}\n")
     (folder / "divider.txt").write_text(f"v(vfb) = {ratio * 1.2}\nv(vout) = 1.2\n")
     write_table(folder / "vref_noise.txt", {"frequency": frequency, "vref_noise": density * flat})
     write_table(folder / "error_amp_dc.txt", {"vfb": vfb, "vea": vea, "replica": VBAL * np.ones_like(vfb),
@@ -174,7 +174,7 @@ def test_garbled_table_fails(tmp_path):
 
 def test_garbled_value_fails(tmp_path):
     print("garbled VREF")
-    (write_blocks(tmp_path) / "vref.txt").write_text("v(vref) = nan\n")
+    (write_blocks(tmp_path) / "vref.txt").write_text("v(vreff) = nan\n")
     with pytest.raises(MeasureError):
         model.load_blocks(tmp_path)
 

@@ -13,6 +13,9 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p5 lab=INP}
 C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=INN}
 C {devices/opin.sym} -400 -20 0 0 {name=p7 lab=OUT}
 C {devices/ipin.sym} -400 10 0 0 {name=p8 lab=IBIAS}
+C {devices/opin.sym} -400 40 0 0 {name=p158 lab=NB}
+C {devices/opin.sym} -400 70 0 0 {name=p159 lab=PB}
+C {devices/ipin.sym} -400 100 0 0 {name=p160 lab=VLOW}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=p9 lab=PB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p10 lab=PB}
@@ -47,14 +50,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=M6 l=1u w=200u ng=20 m=1 model=
 C {devices/lab_pin.sym} 320 230 0 0 {name=p29 lab=FA}
 C {devices/lab_pin.sym} 280 200 0 0 {name=p30 lab=INP}
 C {devices/lab_pin.sym} 320 170 0 0 {name=p31 lab=TAIL}
-C {devices/lab_pin.sym} 320 200 0 0 {name=p32 lab=VIN}
-T {input pair, body on VIN so the moving tail does not couple into VREF} 340 150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 200 0 0 {name=p32 lab=TAIL}
+T {input pair, body on the tail so that VIN does not reach the filtered reference through the well} 340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M7 l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=p33 lab=FB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p34 lab=INN}
 C {devices/lab_pin.sym} 20 170 0 0 {name=p35 lab=TAIL}
-C {devices/lab_pin.sym} 20 200 0 0 {name=p36 lab=VIN}
-T {input pair, body on VIN} 40 150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 200 0 0 {name=p36 lab=TAIL}
+T {input pair, body on the tail} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M8 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=p37 lab=XA}
 C {devices/lab_pin.sym} 580 200 0 0 {name=p38 lab=PBC}
@@ -205,8 +208,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=M27 l=1u w=200u ng=20 m=1 model=
 C {devices/lab_pin.sym} 20 1430 0 0 {name=p130 lab=FB}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=p131 lab=SS}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=p132 lab=TAIL}
-C {devices/lab_pin.sym} 20 1400 0 0 {name=p133 lab=VIN}
-T {soft-start input, the size of M7 so that the lower of SS and INN steers the tail} 40 1350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=p133 lab=TAIL}
+T {soft-start input, the size and body of M7 so that the lower of SS and INN steers the tail} 40 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=M28 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1430 0 0 {name=p134 lab=SS}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=p135 lab=SSB}
@@ -247,3 +250,9 @@ C {sg13g2_pr/cap_cmim.sym} 2400 1400 0 0 {name=C8 model=cap_cmim w=26e-6 l=26e-6
 C {devices/lab_pin.sym} 2400 1370 0 0 {name=p156 lab=VIN}
 C {devices/lab_pin.sym} 2400 1430 0 0 {name=p157 lab=SSB}
 T {soft-start delay, 1 pF} 2440 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1400 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1370 0 0 {name=p161 lab=SS}
+C {devices/lab_pin.sym} 2680 1400 0 0 {name=p162 lab=VLOW}
+C {devices/lab_pin.sym} 2720 1430 0 0 {name=p163 lab=VSS}
+C {devices/lab_pin.sym} 2720 1400 0 0 {name=p164 lab=VSS}
+T {Supply clamp. It holds SS at VSS while VIN is below about 2.4 V, so the soft-start begins only where the reference buffer has headroom.} 2740 1350 0 0 0.2 0.2 {}
