@@ -23,9 +23,7 @@ set wr_singlescale
 
 * Find the operating point by a transient from zero, because the bandgap also
 * has a zero-current solution.
-* Take steps of at most 20 ns, because at 50 ns about one run in six stopped
-* with timestep too small.
-optran 0 0 0 20n 100u 20u
+optran 0 0 0 50n 100u 20u
 
 ac dec 20 10 100meg
 alter vprobe acmag=0

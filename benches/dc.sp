@@ -17,9 +17,7 @@ set wr_singlescale
 * Newton's method lands on or fails near. Start at full load, because the
 * transient's end is taken as the first point, and at no load any charge left
 * on the output decays through the divider alone over milliseconds.
-* Take steps of at most 20 ns, because at 50 ns about one run in six stopped
-* with timestep too small.
-optran 0 0 0 20n 100u 20u
+optran 0 0 0 50n 100u 20u
 
 * Give every node a 1 Tohm shunt, because an npn13G2's inner collector node
 * floats while the supply ramps from zero and the transient then stopped with

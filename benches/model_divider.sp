@@ -24,9 +24,7 @@ set noaskquit
 
 * Find the operating point by a transient from zero, because the bandgap
 * also has a zero-current solution.
-* Take steps of at most 20 ns, because at 50 ns about one run in six stopped
-* with timestep too small.
-optran 0 0 0 20n 100u 20u
+optran 0 0 0 50n 100u 20u
 
 * Ratio, its frequency response and the tap's noise
 op

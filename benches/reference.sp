@@ -11,9 +11,7 @@ iload vout 0 dc 5m
 .control
 * Find the operating point by a transient from zero, because the bandgap also
 * has a zero-current solution.
-* Take steps of at most 20 ns, because at 50 ns about one run in six stopped
-* with timestep too small.
-optran 0 0 0 20n 100u 20u
+optran 0 0 0 50n 100u 20u
 option rshunt=1e12
 op
 let vref = v(xdut.xcore.vref)
