@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=p22 lab=NG}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=p23 lab=ENB}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=p24 lab=VSS}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=p25 lab=VSS}
-T {NG clamp, long to keep its leakage small against 0.26 nA} 1240 -50 0 0 0.2 0.2 {}
+T {NG clamp, long to keep its leakage small against 0.5 nA} 1240 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=C5 model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=p26 lab=VREFF}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=p27 lab=VSS}
