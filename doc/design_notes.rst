@@ -241,3 +241,26 @@ source moved VREF's density by less than 4%, so the amplifier's input load
 is not the cause. Cancellation of the core's noise between the two paths is
 the likely cause, but it was not shown directly, and the model keeps the sum
 in power. The noise figures carry no limit of the model's agreement.
+
+VREF noise filter attempts
+--------------------------
+
+Two attempts at a filter on VREF met the stretch noise row but were not
+taken into the design, so their failures are recorded here in short and in
+full in the attempts at the output noise row.
+
+* An rhigh divider switched at the bottom made the shutdown operating point
+  singular, because rhigh at zero current leaves its inner node floating.
+  The divider is switched at the top.
+* A divider of four PMOS diodes does not divide VIN at -40 C, where the
+  channels carry less than the junctions, so the supply detector tripped at
+  1.5 V during the supply ramp and VREFF was held 9 mV high. An rhigh divider
+  with comparator hysteresis replaced it.
+* ngspice's 1 TOhm node shunts, three of them on VREFF, pulled it 4.8 mV low
+  at -40 C through a 1.5 GOhm pseudo-resistor. The resistor was halved.
+* At the handover VREF dipped 240 mV at ff_hot, because the buffer's mirror
+  kept sinking current. Its mirror node is clamped when the buffer turns off.
+* The operating point of the whole regulator, found by a transient from zero,
+  still stops with timestep too small in about one run in six, and a 20 ns
+  step moved the stops to other points without removing them. This is not
+  fixed, and it is why the filter is not in the design.

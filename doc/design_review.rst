@@ -158,3 +158,77 @@ which found the cases below.
      - minor
      - The plot shows the first 15 us with EN, VREF, VOUT and the pass gate
      - the README plot, written by ``potra/plot.py``
+
+VREF noise filter
+-----------------
+
+A noise filter on VREF was proposed for the stretch noise row: an NMOS
+pseudo-resistor of two 0.5u/10u devices with their gates at VSS, 5 pF of MIM,
+a transmission-gate bypass held closed until an RC delay after the error
+amplifier's ready signal, and a clamp on the filtered node. Before it was
+built it was reviewed by one reviewer who had no part in it and was given only
+the requirements, the plan and the proposal. The reviewer worked the wake,
+start-up, accuracy and leakage cases by hand and with small ngspice decks of
+single kit devices, but did not simulate the regulator. The filter was then
+built with every fix below in two attempts, which are recorded in the attempts
+at the output noise row. Neither is in the landed design, because the whole
+regulator's operating point then fails to converge in about one run in six.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - With its gates at VSS the pseudo-resistor simulates at 2e15 ohm, so
+       the filtered node has no DC path once the bypass opens and leakage
+       sets it. At ff, 85 C and 2.7 V it falls at 1.4 V/s, at ff, 27 C and
+       3.6 V it rises at 0.55 V/s, and VOUT settles at twice the floating
+       value.
+     - serious
+     - Bias the filter device's gate from a replica of ten units fed 0.5 nA,
+       so it stays near 0.5 GOhm at every corner. No PMOS in the bypass and
+       no clamp on the filtered node.
+     - attempts 1 and 2, dc rows and the leakage case at ff_hot (VREFF within
+       0.93 mV of VREF)
+   * - 18
+     - The reference input's gate-to-well capacitance (well on VIN) couples
+       VIN into the filtered node at -27.5 dB, so PSRR at 1 kHz falls to about
+       21 dB.
+     - serious
+     - The error amplifier's input wells on their tail
+     - attempt 2, ``psrr_1k`` (53.0 dB at ss_cold)
+   * - 19
+     - The delay RC has no reset, so after a 2 us EN low pulse the bypass
+       stays open and the filtered node stays at the 0 V of its clamp. VOUT
+       does not recover.
+     - serious
+     - The delay capacitor is emptied in shutdown and the filtered node is
+       emptied through the switch
+     - attempt 2, own rows ``rewake_load_time`` and ``rewake_load_peak``
+       (re-enable into 120 ohm after a 2 us low pulse)
+   * - 20
+     - During the 1 ms supply ramp the delay runs out while VIN is only 54 to
+       72 mV above the ready level, before the bandgap has headroom, so the
+       filter holds a low VREF.
+     - moderate
+     - The delay runs only while a comparator of VIN/4 against VREF reports
+       VIN above about 2.4 V, and the same signal holds the soft-start
+     - attempt 2, ``start_ramp`` (1.188 V at ss_cold)
+   * - 21
+     - Charge injection when the bypass opens moves the filtered node by -0.7
+       to -2.0 mV.
+     - minor
+     - NMOS switch with a half-size dummy, opened while the buffer still
+       drives the node
+     - attempt 2, dc rows
+   * - 22
+     - The filter's 3 us time constant adds up to 11.7 us to the wake at tt.
+     - minor
+     - A buffer drives the filtered node during wake and hands over to the
+       pseudo-resistor after the delay
+     - attempt 2, ``wake_time`` (6.39 us at tt, 11.58 us at ss_cold)
