@@ -4,7 +4,7 @@ POTRA datasheet
 POTRA is a 1.2 V low-dropout regulator for the core domain of a
 microcontroller, built as hard IP on IHP SG13G2. It takes a 2.7 V to 3.6 V
 supply and delivers up to 10 mA. When EN is low it draws well under 1 uA, and
-when EN rises it is in regulation within a few microseconds. Its bandgap
+when EN rises it is in regulation within about 12 us at every corner. Its bandgap
 reference and the reference's three-transistor start-up are part of the IP,
 so you need no external reference, bias or power-on-reset to use it.
 

@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from potra.measure import PROBE, MeasureError, columns, complex_column, loop_gain, noise_rms, read_table
+from potra.model import read_value
 
 SPEC_DIR = "build/signoff/potra/spec"
 OUT_DIR = "doc/datasheet"
@@ -173,25 +174,6 @@ def supply_curve(sweeps, corner, load):
                                f" ({loads[0] * 1e3:g} to {loads[-1] * 1e3:g} mA)")
         outputs.append(np.interp(load, loads, vout))
     return np.array(supplies), np.array(outputs)
-
-
-def read_printed(source, name):
-    try:
-        lines = Path(source).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {source}: {error.strerror}")
-
-    values = [line.split("=", 1)[1].strip() for line in lines
-              if "=" in line and line.split("=", 1)[0].strip() == name]
-    if len(values) != 1:
-        raise MeasureError(f"{source}: {len(values)} lines of {name} = value, one needed")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise MeasureError(f"{source}: {name} = {values[0]} is not a number")
-    if not math.isfinite(value):
-        raise MeasureError(f"{source}: {name} is not finite")
-    return value
 
 
 def read_record(source):
@@ -354,7 +336,7 @@ def plot_vref(spec_dir):
         for point, temperature in VREF_POINTS:
             source = run_file(spec_dir, "model", corner, f"vref_{point}.txt")
             temperatures.append(temperature)
-            values.append(read_printed(source, VREF_NAME))
+            values.append(read_value(source, VREF_NAME))
         curves[corner] = np.array(temperatures), np.array(values)
 
     figure, axes = new_figure()

@@ -185,23 +185,23 @@ def output_noise(blocks):
 # Bench tables
 
 def read_value(path, name):
-    """A 'name = value' line as ngspice's print writes it."""
+    """The one 'name = value' line, as ngspice's print writes it."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
-    for line in lines:
-        key, _, value = line.partition("=")
-        if key.strip() == name:
-            try:
-                number = float(value)
-            except ValueError:
-                raise MeasureError(f"{path}: {name} is not a number: {value.strip()}")
-            if not math.isfinite(number):
-                raise MeasureError(f"{path}: {name} is not finite")
-            return number
-    raise MeasureError(f"{path}: no {name}")
+    values = [line.split("=", 1)[1].strip() for line in lines
+              if "=" in line and line.split("=", 1)[0].strip() == name]
+    if len(values) != 1:
+        raise MeasureError(f"{path}: {len(values)} lines of {name} = value, one needed")
+    try:
+        number = float(values[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} = {values[0]} is not a number")
+    if not math.isfinite(number):
+        raise MeasureError(f"{path}: {name} is not finite")
+    return number
 
 
 def read_spectrum(path, *names):

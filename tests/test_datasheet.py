@@ -12,22 +12,10 @@ sys.path.insert(0, str(ROOT))
 
 from potra import datasheet  # noqa: E402
 from potra.measure import MeasureError  # noqa: E402
+from tests.tables import write_table  # noqa: E402
 
 FREQUENCY = np.logspace(1, 7, 121)
 TIME = np.linspace(0, 30e-6, 3001)
-
-
-# Table writers
-
-def write_table(path, table):
-    """Write columns in the layout of ngspice's wrdata with wr_vecnames and wr_singlescale."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    names = list(table)
-    data = np.column_stack([np.asarray(table[name], dtype=float) for name in names])
-    lines = [" " + "".join(f"{name:<18}" for name in names)[:-1]]
-    lines += ["".join(f"{value: .10e} " for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def dc_output(supply, load):
@@ -252,7 +240,7 @@ def test_noise_plot_fails_on_model_table_without_split(tmp_path):
 def test_vref_reads_ngspice_print(tmp_path):
     source = tmp_path / "vref_room.txt"
     source.write_text("\nv(vref) = 6.01e-01\n")
-    assert datasheet.read_printed(source, "v(vref)") == pytest.approx(0.601, abs=1e-12)
+    assert datasheet.read_value(source, "v(vref)") == pytest.approx(0.601, abs=1e-12)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -265,7 +253,7 @@ def test_vref_fails_on_garbled_print(tmp_path, text, message):
     source = tmp_path / "vref_hot.txt"
     source.write_text(text)
     with pytest.raises(MeasureError, match=message):
-        datasheet.read_printed(source, "v(vref)")
+        datasheet.read_value(source, "v(vref)")
 
 
 def test_record_skips_comments(tmp_path):

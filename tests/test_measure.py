@@ -14,20 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from potra import measure  # noqa: E402
 from potra.measure import MeasureError  # noqa: E402
+from tests.tables import write_table  # noqa: E402
 
 US = 1e-6
-
-
-# Table writers
-
-def write_table(path, table):
-    """Write columns in the layout of ngspice's wrdata with wr_vecnames and wr_singlescale."""
-    names = list(table)
-    data = np.column_stack([np.asarray(table[name], dtype=float) for name in names])
-    lines = [" " + "".join(f"{name:<18}" for name in names)[:-1]]
-    lines += ["".join(f"{value: .10e} " for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def figures(tmp_path, bench, table):

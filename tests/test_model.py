@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from potra import model, model_bench  # noqa: E402
 from potra.measure import MeasureError  # noqa: E402
+from tests.tables import write_table  # noqa: E402
 
 # Synthetic blocks: a linear amplifier of gain 50 and offset +2 mV, a buffer
 # level of 0.7 V, a pass device giving 20 mA per volt below 3.0 V
@@ -21,15 +22,6 @@ GAIN = 50.0
 VBAL = 1.8
 BUFFER = 0.7
 RATIO = 0.5
-
-
-def write_table(path, table):
-    """Write columns as ngspice's wrdata with wr_vecnames and wr_singlescale does."""
-    names = list(table)
-    data = np.column_stack([np.asarray(table[name], dtype=float) for name in names])
-    lines = [" " + "".join(f"{name:<18}" for name in names)[:-1]]
-    lines += ["".join(f"{value: .10e} " for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def write_blocks(folder, loop=1e6, vos=VOS, ratio=RATIO, density=100e-9):
