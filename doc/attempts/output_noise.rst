@@ -13,7 +13,8 @@ findings are in the design review (section VREF noise filter).
 
 The filter exists only on the attempts' commits (0ffd8c6 and 9d1107c, kept in
 the history by a merge that took none of their files). The landed design has no
-filter, for the reasons under Outcome.
+filter, for the reasons under Outcome. A third attempt with a plain capacitor
+on the tap is described after them.
 
 Filter
 ------
@@ -182,6 +183,23 @@ configurations of the three drawn cells (their benches now include the
 filter's netlist), ``signoff run`` as a whole, ``make crossings`` and
 ``make mismatch-split``.
 
+Attempt 3
+---------
+
+The third attempt drops the active filter and puts a plain capacitor on the
+string tap, so the bandgap's own string resistance (about 0.65 MOhm at the
+tap) forms the filter and nothing switches at wake. Four MIM units of
+70 um by 70 um (about 29 pF) were placed from VREF to VSS in the top level, on
+a copy of commit bf012cd, and ``signoff sim signoff/potra.toml noise --corner
+tt`` and ``signoff sim signoff/potra.toml wake --corner tt --samples 0`` were
+run. The output noise fell to 107 uVrms at tt, still above 80 uVrms, because
+the pole near 8 kHz leaves the reference's flicker below 1 kHz untouched. The
+same capacitor slows VREF to a time constant near 20 us, so the output was
+still at 1.128 V at the end of the 71 us wake run, and ``regulation`` and
+``wake_time`` were missed at tt. A larger capacitor would lower the noise
+further and slow the wake more, so a passive filter on the tap cannot meet
+both rows.
+
 Outcome
 -------
 
@@ -194,9 +212,11 @@ so the sign-off would fail at those points, and the 30-sample mismatch rows
 could not be measured at tt and ss_cold at 2.7 V. The phase margin at
 ss_cold and 10 mA also fell from 66 to 48.5 degrees, against 45.
 
-The row therefore stays in the pending list with the landed design's figure
-(250 uVrms at tt in the CI run of 1f0853f). Two attempts are recorded here,
-and the row stays open for a third, which needs an operating point that
+The passive filter of attempt 3 cannot meet the row without breaking the wake
+rows. The row therefore stays in the pending list, printed as missed with the
+landed design's figure (250 uVrms at tt in the CI run of 1f0853f). The best
+figure of the three attempts is 50.7 uVrms at tt (attempt 2), on a design
+that is not landed. A filter that could land needs an operating point that
 converges in every run (for example a start-up path for the filter that does
 not depend on the wake sequence inside the transient) and the phase margin
 back above 60 degrees at ss_cold.
