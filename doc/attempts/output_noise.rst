@@ -187,18 +187,18 @@ Attempt 3
 ---------
 
 The third attempt drops the active filter and puts a plain capacitor on the
-string tap, so the bandgap's own string resistance (about 0.65 MOhm at the
-tap, estimated from its 43 units) forms the filter and nothing switches at wake. Four MIM units of
-70 um by 70 um (about 29 pF) were placed from VREF to VSS in the top level, on
-a copy of commit bf012cd, and ``signoff sim signoff/potra.toml noise --corner
-tt`` and ``signoff sim signoff/potra.toml wake --corner tt --samples 0`` were
-run. The output noise fell to 107 uVrms at tt, still above 80 uVrms, because
-the pole near 8 kHz leaves the reference's flicker below 1 kHz untouched. The
-same capacitor slows VREF to an estimated time constant near 20 us, so the output was
-still at 1.128 V at the end of the 71 us wake run, and ``regulation`` and
-``wake_time`` were missed at tt. A larger capacitor would lower the noise
-further and slow the wake more, so a passive filter on the tap cannot meet
-both rows.
+string tap, so the bandgap's own string resistance (about 0.65 MOhm at the tap,
+estimated from its 43 units) forms the filter and nothing switches at wake.
+Four MIM units of 70 um by 70 um (about 29 pF) were placed from VREF to VSS in
+the top level, on a copy of commit bf012cd, and ``signoff sim
+signoff/potra.toml noise --corner tt`` and ``signoff sim signoff/potra.toml
+wake --corner tt --samples 0`` were run. The output noise fell to 107 uVrms at
+tt, still above 80 uVrms, because the pole near 8 kHz leaves the reference's
+flicker below 1 kHz untouched. The same capacitor slows VREF to an estimated
+time constant near 20 us, so the output was still at 1.128 V at the end of the
+71 us wake run, and ``regulation`` and ``wake_time`` were missed at tt. A
+larger capacitor would lower the noise further and slow the wake more, so a
+passive filter on the tap cannot meet both rows.
 
 Outcome
 -------
