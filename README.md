@@ -92,7 +92,7 @@ mismatch row gives the mean less or plus three sigma of 30 samples.
 | shutdown_current | at most 1 uA (ff_hot) | | 0.032 uA | met |
 | model_agreement | at most 5 mV | 0.90 mV | 0.90 mV (tt) | met |
 | wake_time_10us (stretch) | at most 10 us | 6.2 us | 12.1 us (ss_cold) | missed, three attempts |
-| output_noise (stretch) | at most 80 uV | 250 uV | 250 uV (tt) | missed |
+| output_noise (stretch) | at most 80 uV | 250 uV | 250 uV (tt) | missed, three attempts |
 | wake_peak | at most 1.26 V | 1.192 V | 1.218 V (ff_hot) | met |
 | rewake_peak | at most 1.26 V | 1.211 V | 1.231 V (ff_hot) | met |
 | kick_release | -100 mV to 100 mV | 36 mV | 36 mV (tt) | met |
