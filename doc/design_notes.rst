@@ -214,6 +214,11 @@ final 1.196 V. The extracted wiring of the Q2 array adds capacitance on VN, so
 VP's balance capacitor no longer matches it. A larger VP capacitance or a
 smaller VN wiring load is the fix to try.
 
+The wake runs of commit 0d28bd9 (``signoff sim signoff/potra.toml wake
+--corner ss_cold,ff_hot --samples 0``) still show it, larger at ss_cold:
+VREF peaks at 1.004 V there and at 0.825 V at ff_hot, while VOUT peaks at
+1.188 V and 1.218 V, so no row is missed.
+
 Error amplifier sweep of the model bench
 ----------------------------------------
 
@@ -224,6 +229,18 @@ ngspice was not found. The sweep now takes 1 mV steps, which finish in 15 s
 at ff_hot and still give at least five points across the input span that 0 to
 10 mA needs (about 6 mV at ff_hot, 11 mV at ss_cold), where the gain is
 fitted.
+
+Operating points of the block benches
+-------------------------------------
+
+The bandgap bench finds VREF at -40, 27 and 85 C at each corner. In the
+planted-fault run of the divider tap, the -40 C point at the ff_hot corner
+(fast devices at 3.6 V) stopped with timestep too small on a singular matrix
+at an inner base node of an npn13G2, although the same point had passed
+before. Every block bench that holds the bandgap now gives each node a 1 TOhm
+shunt, as the dc bench already did. The bandgap bench's first noise analysis
+also gave no spectrum, because the supply source it names had no AC
+magnitude. The bench now sets it before the analysis.
 
 Correlated noise of the reference and the amplifier
 ---------------------------------------------------
@@ -264,3 +281,6 @@ full in the attempts at the output noise row.
   still stops with timestep too small in about one run in six, and a 20 ns
   step moved the stops to other points without removing them. This is not
   fixed, and it is why the filter is not in the design.
+* A plain 29 pF capacitor on the string tap, the third attempt, lowered the
+  noise only to 107 uVrms and slowed VREF so much that the output was still at
+  1.128 V at the end of the wake run. It was removed.

@@ -6,10 +6,9 @@ import sys
 from pathlib import Path
 
 from potra.measure import MeasureError
-from potra.model_bench import compare
+from potra.records import CORNERS, list_table, model_runs
 
 TYPICAL = "tt"
-CORNERS = ("tt", "ss_cold", "ff_hot")
 # The sign-off calls a row "schematic" while any block is undrawn, so a row of
 # the whole regulator reads "schematic" although its core is extracted.
 SOURCES = {"configured": "core extracted, rest schematic", "schematic": "core extracted, rest schematic"}
@@ -124,13 +123,8 @@ def characteristics(values):
     return lines
 
 
-def model_characteristics(model_runs):
-    figures = {}
-    for corner in CORNERS:
-        folder = Path(model_runs) / corner
-        if not folder.is_dir():
-            raise MeasureError(f"{folder}: no model run")
-        figures[corner] = compare(folder)
+def model_characteristics(folder):
+    figures = model_runs(folder)
     lines = []
     for title, conditions, name, unit, form, origin in MODEL_TABLE:
         spread = [figures[corner][name] for corner in CORNERS]
@@ -140,24 +134,8 @@ def model_characteristics(model_runs):
 
 
 def render(lines, run):
-    text = [
-        f".. Written by potra/characteristics.py from {run}.",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Parameter",
-        "     - Conditions",
-        "     - Min",
-        "     - Typ",
-        "     - Max",
-        "     - Unit",
-        "     - From",
-    ]
-    for cells in lines:
-        text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(text) + "\n"
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "From"]
+    return list_table(f"Written by potra/characteristics.py from {run}.", header, lines)
 
 
 def main(arguments):

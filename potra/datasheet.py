@@ -215,6 +215,14 @@ def new_figure(rows=1):
     return figure, axes
 
 
+def finish(figure, axes, xlabel, ylabel, title, columns=1):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize="medium")
+    axes.legend(fontsize="small", ncol=columns)
+    figure.tight_layout()
+
+
 def supply_styles(supplies):
     return {supply: STYLES[index % len(STYLES)] for index, supply in enumerate(sorted(set(supplies)))}
 
@@ -234,11 +242,7 @@ def plot_wake(spec_dir):
         axes.plot(time, vout, color=COLORS[corner], label=f"VOUT {corner}")
         axes.plot(time, en, color=COLORS[corner], linestyle=":", label=f"EN {corner}")
     axes.set_xlim(0, WAKE_SPAN * 1e6)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("voltage (V)")
-    axes.set_title("Wake-up into 120 ohm", fontsize="medium")
-    axes.legend(fontsize="small", ncol=2)
-    figure.tight_layout()
+    finish(figure, axes, "time (us)", "voltage (V)", "Wake-up into 120 ohm", columns=2)
     return figure
 
 
@@ -250,11 +254,7 @@ def plot_load(spec_dir):
     for (corner, supply), (_, load, vout) in sweeps.items():
         axes.plot(load * 1e3, vout, color=COLORS[corner], linestyle=styles[supply], marker=".",
                   label=f"{corner}, {supply:g} V")
-    axes.set_xlabel("load current (mA)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title("Output over load", fontsize="medium")
-    axes.legend(fontsize="small", ncol=2)
-    figure.tight_layout()
+    finish(figure, axes, "load current (mA)", "VOUT (V)", "Output over load", columns=2)
     return figure
 
 
@@ -267,11 +267,7 @@ def plot_supply(spec_dir):
     for (corner, load), (supplies, vout) in curves.items():
         axes.plot(supplies, vout, color=COLORS[corner], linestyle=STYLES[LOADS.index(load)],
                   marker="o", label=f"{corner}, {load * 1e3:g} mA")
-    axes.set_xlabel("VIN (V)")
-    axes.set_ylabel("VOUT (V)")
-    axes.set_title("Output over supply", fontsize="medium")
-    axes.legend(fontsize="small", ncol=3)
-    figure.tight_layout()
+    finish(figure, axes, "VIN (V)", "VOUT (V)", "Output over supply", columns=3)
     return figure
 
 
@@ -281,11 +277,7 @@ def plot_psrr(spec_dir):
     figure, axes = new_figure()
     for corner, (frequency, psrr) in curves.items():
         axes.semilogx(frequency, psrr, color=COLORS[corner], label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    axes.set_title("Supply rejection at 10 mA", fontsize="medium")
-    axes.legend(fontsize="small")
-    figure.tight_layout()
+    finish(figure, axes, "frequency (Hz)", "PSRR (dB)", "Supply rejection at 10 mA")
     return figure
 
 
@@ -321,11 +313,7 @@ def plot_noise(spec_dir):
     for (name, label), density in zip(NOISE_SPLIT.items(), split):
         style = "--" if name == "model" else "-"
         axes.loglog(split_frequency, density * 1e9, linestyle=style, label=label)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("noise at VOUT (nV/rtHz)")
-    axes.set_title(f"Output noise at {NOISE_CORNER}, 10 mA", fontsize="medium")
-    axes.legend(fontsize="small")
-    figure.tight_layout()
+    finish(figure, axes, "frequency (Hz)", "noise at VOUT (nV/rtHz)", f"Output noise at {NOISE_CORNER}, 10 mA")
     return figure
 
 
@@ -342,11 +330,7 @@ def plot_vref(spec_dir):
     figure, axes = new_figure()
     for corner, (temperatures, values) in curves.items():
         axes.plot(temperatures, values * 1e3, color=COLORS[corner], marker="o", label=corner)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title("Reference over temperature", fontsize="medium")
-    axes.legend(fontsize="small")
-    figure.tight_layout()
+    finish(figure, axes, "temperature (C)", "VREF (mV)", "Reference over temperature")
     return figure
 
 
@@ -360,11 +344,7 @@ def plot_mismatch(records):
         axes.hist(values, bins=edges, weights=np.full(values.size, 1 / values.size),
                   histtype="stepfilled", alpha=0.5,
                   label=f"{name}, {values.size} samples, mean {mean:.4f} V, sigma {sigma * 1e3:.2f} mV")
-    axes.set_xlabel("VOUT (V)")
-    axes.set_ylabel("fraction of samples")
-    axes.set_title("Output under mismatch", fontsize="medium")
-    axes.legend(fontsize="small")
-    figure.tight_layout()
+    finish(figure, axes, "VOUT (V)", "fraction of samples", "Output under mismatch")
     return figure
 
 

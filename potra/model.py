@@ -86,25 +86,27 @@ def balance_level(blocks):
     return balance_point(blocks)[1]
 
 
+def lookup(scale, values, at, describe):
+    """Interpolate a sweep at a point that must lie inside it."""
+    order = np.argsort(scale)
+    scale, values = scale[order], values[order]
+    if not scale[0] <= at <= scale[-1]:
+        raise MeasureError(describe(scale[0], scale[-1], at))
+    return float(np.interp(at, scale, values))
+
+
 def gate_for_load(blocks, load):
     """Pass gate voltage that gives a load current with the output at 1.2 V."""
-    order = np.argsort(blocks.pass_current)
-    current, gate = blocks.pass_current[order], blocks.pass_gate[order]
-    if not current[0] <= load <= current[-1]:
-        raise MeasureError(f"pass sweep gives {current[0] * 1e3:.3g} to {current[-1] * 1e3:.3g} mA,"
-                           f" not {load * 1e3:.3g} mA")
-    return float(np.interp(load, current, gate))
+    return lookup(blocks.pass_current, blocks.pass_gate, load,
+                  lambda low, high, at: f"pass sweep gives {low * 1e3:.3g} to {high * 1e3:.3g} mA,"
+                                        f" not {at * 1e3:.3g} mA")
 
 
 def amplifier_output_for_load(blocks, load):
     """VEA that holds the pass gate at its level for the load, through the buffer."""
-    gate = gate_for_load(blocks, load)
-    order = np.argsort(blocks.gate_sweep)
-    gate_sweep, vea_sweep = blocks.gate_sweep[order], blocks.vea_sweep[order]
-    if not gate_sweep[0] <= gate <= gate_sweep[-1]:
-        raise MeasureError(f"amplifier sweep reaches a gate of {gate_sweep[0]:.3f} to {gate_sweep[-1]:.3f} V,"
-                           f" not {gate:.3f} V")
-    return float(np.interp(gate, gate_sweep, vea_sweep))
+    return lookup(blocks.gate_sweep, blocks.vea_sweep, gate_for_load(blocks, load),
+                  lambda low, high, at: f"amplifier sweep reaches a gate of {low:.3f} to {high:.3f} V,"
+                                        f" not {at:.3f} V")
 
 
 def gain(blocks):

@@ -8,6 +8,7 @@ import numpy as np
 
 from potra import model
 from potra.measure import MeasureError, columns, read_table
+from potra.records import list_table
 
 MODEL_DRAWS = 100000
 SEED = 1
@@ -108,25 +109,13 @@ def report(model_runs, dc_runs, folder, run):
                   f"Written by potra/model_mismatch.py from {len(transistors)} dc samples, {run}"])
 
     # Write the record's table
-    rows = []
-    for name, title, unit, scale in PARAMETERS:
-        share = abs(slope[name]) * sigma[name] * 1e3
-        rows.append(f"   * - {title}\n     - {mean[name] * scale:.4g} {unit}\n"
-                    f"     - {sigma[name] * scale:.3g} {unit}\n     - {share:.2f}")
+    rows = [[title, f"{mean[name] * scale:.4g} {unit}", f"{sigma[name] * scale:.3g} {unit}",
+             f"{abs(slope[name]) * sigma[name] * 1e3:.2f}"] for name, title, unit, scale in PARAMETERS]
     model_sigma = modelled.std(ddof=1) * 1e3
     rss = math.sqrt(sum((slope[name] * sigma[name])**2 for name in mean)) * 1e3
     table = "\n".join([
-        f".. Written by potra/model_mismatch.py ({run}).",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Block parameter",
-        "     - Mean",
-        "     - Sigma",
-        "     - VOUT sigma alone (mV)",
-        *rows,
-        "",
+        list_table(f"Written by potra/model_mismatch.py ({run}).",
+                   ["Block parameter", "Mean", "Sigma", "VOUT sigma alone (mV)"], rows),
         f"Model, {MODEL_DRAWS} draws: mean {modelled.mean():.4f} V, sigma {model_sigma:.2f} mV"
         f" (root sum of squares {rss:.2f} mV), from {len(samples)} block samples.",
         "",

@@ -4,9 +4,7 @@ import sys
 from pathlib import Path
 
 from potra.measure import MeasureError
-from potra.model_bench import compare
-
-CORNERS = ("tt", "ss_cold", "ff_hot")
+from potra.records import list_table, model_runs
 COLUMNS = (
     ("noise_reference_uvrms", "Reference"),
     ("noise_amplifier_uvrms", "Amplifier"),
@@ -16,31 +14,10 @@ COLUMNS = (
 )
 
 
-def split(runs):
-    result = {}
-    for corner in CORNERS:
-        folder = Path(runs) / corner
-        if not folder.is_dir():
-            raise MeasureError(f"{folder}: no model run")
-        print(f"reading {folder}")
-        result[corner] = compare(folder)
-    return result
-
-
 def table(figures, run):
-    lines = [
-        f".. Written by potra/model_noise.py ({run}).",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Corner",
-        *[f"     - {title} (uVrms)" for _, title in COLUMNS],
-    ]
-    for corner, values in figures.items():
-        lines.append(f"   * - {corner}")
-        lines += [f"     - {values[name]:.0f}" for name, _ in COLUMNS]
-    return "\n".join(lines) + "\n"
+    header = ["Corner", *[f"{title} (uVrms)" for _, title in COLUMNS]]
+    rows = [[corner, *[f"{values[name]:.0f}" for name, _ in COLUMNS]] for corner, values in figures.items()]
+    return list_table(f"Written by potra/model_noise.py ({run}).", header, rows)
 
 
 def main(arguments):
@@ -49,7 +26,7 @@ def main(arguments):
         return 2
     runs, target, run = arguments
     try:
-        text = table(split(runs), run)
+        text = table(model_runs(runs), run)
     except MeasureError as error:
         print(f"model_noise: {error}", file=sys.stderr)
         return 1

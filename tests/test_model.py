@@ -275,10 +275,10 @@ def test_mismatch_reads_either_sweep_name(tmp_path):
 
 def test_noise_record_needs_every_corner(tmp_path):
     print("noise record with a corner missing")
-    from potra import model_noise
+    from potra import records
     (tmp_path / "tt").mkdir()
     with pytest.raises(MeasureError):
-        model_noise.split(tmp_path)
+        records.model_runs(tmp_path)
 
 
 def test_spectrum_outside_its_range_fails():
@@ -288,3 +288,11 @@ def test_spectrum_outside_its_range_fails():
     assert spectrum.at(np.array([1000.0 * (1 + 1e-9)]))[0] == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         spectrum.at(np.array([10.0, 2000.0]))
+
+
+def test_list_table():
+    print("record table layout")
+    from potra import records
+    text = records.list_table("Written here.", ["A", "B"], [["1", "2"]])
+    assert text.splitlines() == [".. Written here.", "", ".. list-table::", "   :header-rows: 1", "",
+                                 "   * - A", "     - B", "   * - 1", "     - 2"]

@@ -2,7 +2,7 @@
 
 POTRA is a 1.2 V, 10 mA low-dropout regulator for the core domain of a
 microcontroller, on IHP SG13G2. It runs from a 2.7 V to 3.6 V supply, leaks
-under 1 uA when disabled and is in regulation a few microseconds after its
+under 1 uA when disabled and is in regulation within about 12 us after its
 enable rises. Its bandgap reference and the reference's three-transistor
 start-up are part of the IP, so the wake-up you see in simulation is the whole
 circuit's, with no ideal source anywhere inside it.
@@ -112,19 +112,20 @@ the others from their schematics, and each also passes the kit's DRC and LVS:
 | `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 68 deg | 59 deg (ff_hot) | met |
 | `bandgap_startup` | reference_wake | at most 10 us | 3.0 us | 3.6 us (ff_hot) | met |
 
-The three planted faults are caught: the start-up lift's gate tied to VIN
-fails `wake_time`, the divider's tap moved up by one unit moves the model's
-output to 0.95 V to 0.96 V and fails `model_regulation`, and a dropped via under one Q1
-unit fails the core's LVS. The
-output's sigma under mismatch is 5.8 mV at ff_hot in 300 samples on the
-schematic, and its split by device group is in `doc/mismatch.rst`. Every item
+The three planted faults are caught in the same run: the start-up lift's
+gate tied to VIN fails `wake_time`, the divider's tap moved up by one unit
+moves the model's output to 0.95 V to 0.96 V and fails `model_regulation`,
+and a dropped via under one Q1 unit fails the core's LVS. The output's sigma
+under mismatch is 5.8 mV at ff_hot in 300 samples on the schematic of commit
+19b482e, and its split by device group is in `doc/mismatch.rst`. Every item
 that is not met or not built yet is listed in `signoff/pending`, which
 `make signoff` prints first.
 
 ![Wake-up at tt into 120 ohm](doc/wake_tt.png)
 
 `doc/wake_tt.png` is written by `potra/plot.py` from the typical wake-up run
-of the same sign-off run, and shows the first 15 us.
+of the CI run of commit 8247c9c, whose circuits and wake bench are those of
+1f0853f, and shows the first 15 us.
 
 ## Layout
 
