@@ -10,13 +10,16 @@ FINAL_WINDOW = 1e-6
 SETTLE_BAND = 0.02
 IDLE_FRACTION = 0.2
 NOISE_BAND = (10.0, 100e3)
-PSRR_FREQUENCY = 1e3
 MIN_ROWS = 2
 MIN_WINDOW_SAMPLES = 2
 # A logic node that swings less than this has no edge worth timing.
 MIN_LOGIC_SWING = 0.1
 # An output that ends below this never woke within the run.
 MIN_WAKE_OUTPUT = 0.5
+# The start-up kicks each time its node X rises through this level.
+KICK_LEVEL = 0.5
+# Window before a supply step whose mean output is the reference level.
+STEP_WINDOW = 1e-6
 # ngspice prints a sweep end such as 1e5 with ten digits, so allow that much slack.
 EDGE_SLACK = 1e-6
 INCREASING_SCALES = ("time", "frequency")
@@ -193,6 +196,52 @@ def startup_gate(time, kick):
     return final_mean(time, kick) * 1e3
 
 
+def kick_count(time, en, kick):
+    after = time >= rising_edges(time, en, "en")[0]
+    return float(crossings(time[after], kick[after], KICK_LEVEL, rising=True).size)
+
+
+def supply_edges(time, vin, rising):
+    edges = crossings(time, vin, logic_level(vin, "vin"), rising=rising)
+    if edges.size == 0:
+        raise MeasureError(f"vin never {'rises' if rising else 'falls'} through its midpoint")
+    return edges
+
+
+def peak_after_dip(time, vin, vout):
+    return vout[time >= supply_edges(time, vin, rising=False)[0]].max()
+
+
+def step_level(time, vin, vout):
+    edge = supply_edges(time, vin, rising=True)[0]
+    if edge - STEP_WINDOW < time[0]:
+        raise MeasureError("supply step comes before the output's averaging window")
+    window = (time >= edge - STEP_WINDOW) & (time <= edge)
+    if np.count_nonzero(window) < MIN_WINDOW_SAMPLES:
+        raise MeasureError("too few points before the supply step")
+    return np.trapezoid(vout[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def step_extremes(time, vin, vout):
+    return vout[time >= supply_edges(time, vin, rising=True)[0]]
+
+
+def step_high(time, vin, vout):
+    return step_extremes(time, vin, vout).max()
+
+
+def step_low(time, vin, vout):
+    return step_extremes(time, vin, vout).min()
+
+
+def step_rise(time, vin, vout):
+    return (step_high(time, vin, vout) - step_level(time, vin, vout)) * 1e3
+
+
+def step_fall(time, vin, vout):
+    return (step_level(time, vin, vout) - step_low(time, vin, vout)) * 1e3
+
+
 def restarts(time, eni):
     first_rise = rising_edges(time, eni, "eni")[0]
     falls = crossings(time, eni, logic_level(eni, "eni"), rising=False)
@@ -287,13 +336,25 @@ def phase_margin(frequency, *probe):
     return 180 + log_interpolate(frequency, phase, crossover(frequency, gain))
 
 
-def psrr_1k(frequency, vout_re, vout_im, vin_re, vin_im):
+def rejection_at(target, frequency, vout_re, vout_im, vin_re, vin_im):
     vout = np.abs(complex_column(vout_re, vout_im))
     vin = np.abs(complex_column(vin_re, vin_im))
     if np.any(vout == 0) or np.any(vin == 0):
         raise MeasureError("zero vout or vin magnitude")
     rejection = 20 * np.log10(vin / vout)
-    return log_interpolate(frequency, rejection, PSRR_FREQUENCY)
+    return log_interpolate(frequency, rejection, target)
+
+
+def psrr_1k(*response):
+    return rejection_at(1e3, *response)
+
+
+def psrr_10k(*response):
+    return rejection_at(10e3, *response)
+
+
+def psrr_100k(*response):
+    return rejection_at(100e3, *response)
 
 
 def noise_rms(frequency, onoise):
@@ -328,6 +389,8 @@ LOOP = (
     ("phase_margin_deg", phase_margin, PROBE),
 )
 
+RESPONSE = ("frequency", "vout_re", "vout_im", "vin_re", "vin_im")
+
 BENCHES = {
     "wake": (
         ("vout_final", final_mean, ("time", "vout")),
@@ -336,6 +399,8 @@ BENCHES = {
         ("startup_gate_mv", startup_gate, ("time", "kick")),
         ("kick_dip_mv", kick_dip, ("time", "en", "kick")),
         ("inrush_ma", wake_inrush, ("time", "en", "isup")),
+        ("vref_peak", peak_after_enable, ("time", "en", "vref")),
+        ("kick_count", kick_count, ("time", "en", "kick")),
     ),
     "reference_wake": (
         ("vref_wake_us", wake_time, ("time", "en", "vref")),
@@ -351,6 +416,20 @@ BENCHES = {
     "ramp": (
         ("vout_end", final_mean, ("time", "vout")),
     ),
+    "supply_ramp": (
+        ("vout_peak", highest, ("vout",)),
+        ("vout_end", final_mean, ("time", "vout")),
+    ),
+    "supply_dip": (
+        ("vout_peak", peak_after_dip, ("time", "vin", "vout")),
+        ("vout_end", final_mean, ("time", "vout")),
+    ),
+    "line_step": (
+        ("vout_high", step_high, ("time", "vin", "vout")),
+        ("vout_low", step_low, ("time", "vin", "vout")),
+        ("rise_mv", step_rise, ("time", "vin", "vout")),
+        ("fall_mv", step_fall, ("time", "vin", "vout")),
+    ),
     "step": (
         ("undershoot_mv", undershoot, ("time", "iload", "vout")),
         ("overshoot_mv", overshoot, ("time", "iload", "vout")),
@@ -358,7 +437,9 @@ BENCHES = {
     "loop": LOOP,
     "bandgap_loop": LOOP,
     "psrr": (
-        ("psrr_1k_db", psrr_1k, ("frequency", "vout_re", "vout_im", "vin_re", "vin_im")),
+        ("psrr_1k_db", psrr_1k, RESPONSE),
+        ("psrr_10k_db", psrr_10k, RESPONSE),
+        ("psrr_100k_db", psrr_100k, RESPONSE),
     ),
     "idle": (
         ("iq_ua", supply_current, ("time", "isup")),

@@ -1,0 +1,28 @@
+POTRA supply step from 2.7 V to 3.6 V in 1 us and back
+.include spice/bandgap.spice
+.include spice/potra.spice
+
+.param iload=0
+
+* Wake at 2.7 V, step up at 40 us and down at 100 us. The corner's supply is
+* not used, because the step spans the whole supply range.
+vsup vsrc 0 pwl(0 2.7 40u 2.7 41u 3.6 100u 3.6 101u 2.7)
+lsup vsrc vl 1n
+rsup vl vin 0.2
+ven ensrc 0 pwl(0 0 1u 0 1.001u 2.7)
+ren ensrc en 1k
+xdut vin 0 en vout potra
+cout vout vesr 100n
+resr vesr 0 20m
+iload vout 0 dc {iload}
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 5n 160u 0 20n
+let vin = v(vin)
+let vout = v(vout)
+let vref = v(xdut.xcore.vref)
+wrdata line_step.txt vin vout vref
+.endc
+.end
