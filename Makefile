@@ -63,8 +63,8 @@ datasheet:
 	$(PYTHON) -m potra.characteristics build/signoff/potra/spec doc/characteristics.inc "$$(cat build/signoff-run.txt)"
 
 # Run the typical wake-up and plot it
-wake: netlists
-	signoff sim $(CONFIG) wake --corner tt
+wake: netlists layout
+	signoff sim $(CONFIG) wake --corner tt --samples 0
 	$(PYTHON) -m potra.plot build/signoff/potra.sim.wake/spec/wake/tt/wake.txt build/wake_tt.png
 	@echo "plot: build/wake_tt.png"
 

@@ -284,3 +284,14 @@ full in the attempts at the output noise row.
 * A plain 29 pF capacitor on the string tap, the third attempt, lowered the
   noise only to 107 uVrms and slowed VREF so much that the output was still at
   1.128 V at the end of the wake run. It was removed.
+
+Metal in the R1 path
+--------------------
+
+The wire from the core's VN port to the Q2 array carries R1's current and
+lies in series with R1, about 87 ohm of metal against R1's 50 kOhm (0.17%).
+It lowers the PTAT term by about 140 uV of delta VBE, so VOUT sits about
+0.6 mV lower than the schematic predicts. The extraction is of capacitance
+only, so the simulated figures do not show this shift. The error is small
+against the 60 mV band and is left in the drawn core, and a later drawing
+should route VN so that its metal lies outside R1's current path.

@@ -48,7 +48,8 @@ def test_reader_takes_ngspice_layout(tmp_path):
     path.write_text(
         " frequency         vout_re           vout_im           vin_re            vin_im           \n"
         " 1.0000000000e+02  1.0000000000e-01 -0.0000000000e+00  1.0000000000e+00  0.0000000000e+00 \n"
-        " 1.0000000000e+04  1.0000000000e-03  0.0000000000e+00  1.0000000000e+00  0.0000000000e+00 \n")
+        " 1.0000000000e+04  1.0000000000e-03  0.0000000000e+00  1.0000000000e+00  0.0000000000e+00 \n"
+        " 1.0000000000e+05  1.0000000000e-02  0.0000000000e+00  1.0000000000e+00  0.0000000000e+00 \n")
     assert measure.measure("psrr", path)["psrr_1k_db"] == pytest.approx(40.0, abs=1e-9)
 
 
@@ -180,6 +181,33 @@ def test_wake_fails_without_supply_current(tmp_path):
         figures(tmp_path, "wake", table)
 
 
+@pytest.mark.parametrize("first, second", [(0.95, 0.62), (0.62, 0.95)])
+def test_vref_peak_is_highest_after_edge(tmp_path, first, second):
+    time = grid(20, 0.01)
+    en = pwl(time, [(0, 0), (2.0, 0), (2.01, 3.3), (20, 3.3)])
+    table = wake_table(time, en, pwl(time, [(0, 0), (5, 1.2), (20, 1.2)]))
+    # A spike before the edge is not the wake's and is left out.
+    table["vref"] = pwl(time, [(0, 0), (1.0, 1.5), (1.5, 0), (2.005, 0), (3, first), (4, 0.6),
+                               (6, second), (7, 0.6), (20, 0.6)])
+    result = figures(tmp_path, "wake", table)
+    assert result["vref_peak"] == pytest.approx(max(first, second), abs=1e-12)
+
+
+@pytest.mark.parametrize("vertices, expected", [
+    ([(0, 0), (2.05, 0), (2.5, 3.0), (4, 3.0), (4.5, 0.03), (20, 0.03)], 1),
+    ([(0, 0), (2.05, 0), (2.5, 3.0), (4, 3.0), (4.5, 0.03), (7, 0.03), (7.5, 0.98), (8, 0.03),
+      (20, 0.03)], 2),
+    # A pulse under the kick level and one before the edge are no kicks.
+    ([(0, 0), (1.0, 2.0), (1.5, 0), (2.05, 0), (2.5, 0.45), (3, 0.03), (20, 0.03)], 0),
+])
+def test_kick_count_counts_rises_through_half_volt(tmp_path, vertices, expected):
+    time = grid(20, 0.01)
+    en = pwl(time, [(0, 0), (2.0, 0), (2.01, 3.3), (20, 3.3)])
+    table = wake_table(time, en, pwl(time, [(0, 0), (5, 1.2), (20, 1.2)]))
+    table["kick"] = pwl(time, vertices)
+    assert figures(tmp_path, "wake", table)["kick_count"] == expected
+
+
 def test_reference_wake_settle(tmp_path):
     time = grid(20, 0.005)
     en = pwl(time, [(0, 0), (1.0, 0), (1.01, 3.3), (20, 3.3)])
@@ -285,6 +313,90 @@ def test_ramp_fails_on_sparse_final_window(tmp_path, time, message):
     table = {"time": time, "vin": [3.3] * len(time), "vout": [1.2] * len(time)}
     with pytest.raises(MeasureError, match=message):
         figures(tmp_path, "ramp", table)
+
+
+# Supply ramp at no load
+
+def test_supply_ramp_peak_and_end(tmp_path):
+    time = grid(200, 0.01)
+    table = {"time": time, "vin": pwl(time, [(0, 0), (10, 3.6), (200, 3.6)]),
+             "vout": pwl(time, [(0, 0), (12, 1.27), (14, 1.25), (198, 1.25), (199, 1.23),
+                                (200, 1.23)])}
+    result = figures(tmp_path, "supply_ramp", table)
+    assert result["vout_peak"] == pytest.approx(1.27, abs=1e-12)
+    assert result["vout_end"] == pytest.approx(1.23, abs=1e-9)
+
+
+# Supply dip
+
+def dip_table(first, second):
+    time = grid(200, 0.01)
+    vin = pwl(time, [(0, 0), (10, 3.3), (60, 3.3), (61, 0.9), (111, 0.9), (112, 3.3),
+                     (200, 3.3)])
+    # The first peak comes before the dip and is the ramp's, not the dip's.
+    vout = pwl(time, [(0, 0), (12, first), (20, 1.2), (60, 1.2), (70, 0.3), (111, 0.1),
+                      (115, second), (120, 1.2), (200, 1.2)])
+    return {"time": time, "vin": vin, "vout": vout}
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.22), (1.22, 1.3)])
+def test_supply_dip_peak_is_after_dip(tmp_path, first, second):
+    result = figures(tmp_path, "supply_dip", dip_table(first, second))
+    assert result["vout_peak"] == pytest.approx(max(1.2, second), abs=1e-12)
+    assert result["vout_end"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_supply_dip_fails_without_dip(tmp_path):
+    time = grid(100, 0.01)
+    table = {"time": time, "vin": pwl(time, [(0, 0), (10, 3.3), (100, 3.3)]),
+             "vout": pwl(time, [(0, 0), (20, 1.2), (100, 1.2)])}
+    with pytest.raises(MeasureError, match="vin never falls"):
+        figures(tmp_path, "supply_dip", table)
+
+
+# Supply step
+
+def line_table(high, low):
+    time = grid(160, 0.01)
+    vin = pwl(time, [(0, 2.7), (40, 2.7), (41, 3.6), (100, 3.6), (101, 2.7), (160, 2.7)])
+    # The wake's own peak of 1.3 V lies before the step and is left out.
+    vout = pwl(time, [(0, 0), (5, 1.3), (10, 1.19), (41, 1.19), (42, high), (45, 1.19),
+                      (101, 1.19), (102, low), (105, 1.19), (160, 1.19)])
+    return {"time": time, "vin": vin, "vout": vout}
+
+
+@pytest.mark.parametrize("high, low", [(1.25, 1.15), (1.21, 1.05)])
+def test_line_step_extremes_and_deviations(tmp_path, high, low):
+    result = figures(tmp_path, "line_step", line_table(high, low))
+    assert result["vout_high"] == pytest.approx(high, abs=1e-12)
+    assert result["vout_low"] == pytest.approx(low, abs=1e-12)
+    assert result["rise_mv"] == pytest.approx((high - 1.19) * 1e3, abs=1e-6)
+    assert result["fall_mv"] == pytest.approx((1.19 - low) * 1e3, abs=1e-6)
+
+
+def test_line_step_level_is_window_before_step(tmp_path):
+    table = line_table(1.25, 1.15)
+    time = table["time"]
+    table["vout"] = np.where((time > 38.5 * US) & (time <= 40 * US), 1.2, table["vout"])
+    # The step crosses its midpoint at 40.5 us, so the window holds 1.2 V from
+    # 39.5 to 40 us and 1.19 V from 40 to 40.5 us.
+    result = figures(tmp_path, "line_step", table)
+    assert result["rise_mv"] == pytest.approx((1.25 - 1.195) * 1e3, abs=0.02)
+
+
+def test_line_step_fails_when_step_comes_first(tmp_path):
+    time = grid(100, 0.01)
+    table = {"time": time, "vin": pwl(time, [(0, 2.7), (0.2, 2.7), (0.6, 3.6), (100, 3.6)]),
+             "vout": 1.19 + 0 * time}
+    with pytest.raises(MeasureError, match="before the output's averaging window"):
+        figures(tmp_path, "line_step", table)
+
+
+def test_line_step_fails_without_supply_step(tmp_path):
+    time = grid(100, 0.01)
+    table = {"time": time, "vin": 2.7 + 0 * time, "vout": 1.19 + 0 * time}
+    with pytest.raises(MeasureError, match="never switches"):
+        figures(tmp_path, "line_step", table)
 
 
 # Load step
@@ -430,6 +542,14 @@ def test_psrr_interpolates_at_1k(tmp_path):
     frequency = np.array([10, 100, 300, 3000, 1e4, 1e5])
     result = figures(tmp_path, "psrr", psrr_table(frequency))
     assert result["psrr_1k_db"] == pytest.approx(40.0, abs=1e-9)
+
+
+def test_psrr_at_10k_and_100k(tmp_path):
+    # Rejection falls 20 dB a decade from 40 dB at 1 kHz.
+    frequency = np.array([10, 100, 1e3, 1e4, 1e5, 1e6])
+    result = figures(tmp_path, "psrr", psrr_table(frequency))
+    assert result["psrr_10k_db"] == pytest.approx(20.0, abs=1e-9)
+    assert result["psrr_100k_db"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("frequency", [[2e3, 1e4, 1e5], [10, 100, 500]])
