@@ -14,7 +14,7 @@ iload vout 0 dc 5m
 optran 0 0 0 50n 100u 20u
 option rshunt=1e12
 op
-let vref = v(xdut.xcore.vref)
+let vref = v(xdut.xcore.tap)
 print vref
 .endc
 .end

@@ -13,7 +13,7 @@ set wr_vecnames
 set wr_singlescale
 tran 5n 21u 0 20n
 let en = v(en)
-let vref = v(xdut.xcore.vref)
+let vref = v(xdut.xcore.tap)
 wrdata reference_wake.txt en vref
 .endc
 .end

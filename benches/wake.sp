@@ -15,7 +15,7 @@ set wr_singlescale
 tran 5n 71u 0 20n
 let en = v(en)
 let vout = v(vout)
-let vref = v(xdut.xcore.vref)
+let vref = v(xdut.xcore.tap)
 let gate = v(xdut.xcore.gate)
 let kick = v(xdut.xcore.xbg.xopen.xstartup.x)
 let isup = -i(vsup)

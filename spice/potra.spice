@@ -4,7 +4,8 @@
 * error amplifier's input. Loop benches put their Tian probe between the two.
 .subckt potra_open VIN VSS EN VOUT VFBA VFBB
 xen VIN VSS EN ENI ENB enable_buffer
-xbg VIN VSS ENI ENB VREF IB1 IB2 bandgap
+xbg VIN VSS ENI ENB TAP IB1 IB2 bandgap
+xfilter VIN VSS ENI ENB TAP VREF reference_filter
 xea VIN VSS ENI ENB VFBB VREF VEA IB1 error_amp
 xbuf VIN VSS ENI ENB VEA GATE IB2 gate_buffer
 xpass VIN VSS ENI GATE VOUT VFBA pass_stage

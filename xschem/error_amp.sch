@@ -47,14 +47,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=M6 l=1u w=200u ng=20 m=1 model=
 C {devices/lab_pin.sym} 320 230 0 0 {name=p29 lab=FA}
 C {devices/lab_pin.sym} 280 200 0 0 {name=p30 lab=INP}
 C {devices/lab_pin.sym} 320 170 0 0 {name=p31 lab=TAIL}
-C {devices/lab_pin.sym} 320 200 0 0 {name=p32 lab=VIN}
-T {input pair, body on VIN so the moving tail does not couple into VREF} 340 150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 200 0 0 {name=p32 lab=TAIL}
+T {input pair, body on the tail so VIN does not couple into the filtered VREF} 340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M7 l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=p33 lab=FB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p34 lab=INN}
 C {devices/lab_pin.sym} 20 170 0 0 {name=p35 lab=TAIL}
-C {devices/lab_pin.sym} 20 200 0 0 {name=p36 lab=VIN}
-T {input pair, body on VIN} 40 150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 200 0 0 {name=p36 lab=TAIL}
+T {input pair, body on the tail} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M8 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=p37 lab=XA}
 C {devices/lab_pin.sym} 580 200 0 0 {name=p38 lab=PBC}
@@ -205,7 +205,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=M27 l=1u w=200u ng=20 m=1 model=
 C {devices/lab_pin.sym} 20 1430 0 0 {name=p130 lab=FB}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=p131 lab=SS}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=p132 lab=TAIL}
-C {devices/lab_pin.sym} 20 1400 0 0 {name=p133 lab=VIN}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=p133 lab=TAIL}
 T {soft-start input, the size of M7 so that the lower of SS and INN steers the tail} 40 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=M28 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1430 0 0 {name=p134 lab=SS}
