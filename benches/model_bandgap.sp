@@ -8,8 +8,9 @@ ven ensrc 0 dc {vdd}
 ren ensrc en 1k
 xen vin 0 en eni enb enable_buffer
 
-* Reference
-xbg vin 0 eni enb vref ib1 ib2 bandgap
+* Reference and its filter
+xbg vin 0 eni enb tap ib1 ib2 bandgap
+xfilter vin 0 eni enb tap vref reference_filter
 
 * Next stages as loads, with both amplifier inputs on VREF
 xea vin 0 eni enb vref vref vea ib1 error_amp
