@@ -12,6 +12,9 @@ rload vout 0 120
 set wr_vecnames
 set wr_singlescale
 * Run past the end of the slowest ramp (3.6 V), because tran takes no expressions
+* Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
+* while the core starts and stop the run on a singular matrix.
+option rshunt=1e12
 tran 20n 3.7m 0 200n
 let en = v(en)
 let eni = v(xdut.xcore.eni)

@@ -19,6 +19,9 @@ iload vout 0 dc {iload}
 .control
 set wr_vecnames
 set wr_singlescale
+* Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
+* while the core starts and stop the run on a singular matrix.
+option rshunt=1e12
 tran 5n 160u 0 20n
 let vin = v(vin)
 let vout = v(vout)

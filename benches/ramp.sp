@@ -13,6 +13,9 @@ rload vout 0 120
 .control
 set wr_vecnames
 set wr_singlescale
+* Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
+* while the core starts and stop the run on a singular matrix.
+option rshunt=1e12
 tran 20n 1.1m 0 200n
 let vin = v(vin)
 let vout = v(vout)

@@ -11,6 +11,9 @@ xdut vin 0 en vout potra
 .control
 set wr_vecnames
 set wr_singlescale
+* Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
+* while the core starts and stop the run on a singular matrix.
+option rshunt=1e12
 tran 5n 21u 0 20n
 let en = v(en)
 let vref = v(xdut.xcore.tap)

@@ -15,6 +15,9 @@ resr vesr 0 20m
 .control
 set wr_vecnames
 set wr_singlescale
+* Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
+* while the core starts and stop the run on a singular matrix.
+option rshunt=1e12
 tran 5n $&tstop 0 100n
 let vin = v(vin)
 let vout = v(vout)

@@ -12,6 +12,9 @@ rload vout 0 120
 .control
 set wr_vecnames
 set wr_singlescale
+* Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
+* while the core starts and stop the run on a singular matrix.
+option rshunt=1e12
 tran 5n 71u 0 20n
 let en = v(en)
 let vout = v(vout)

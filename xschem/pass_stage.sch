@@ -49,10 +49,10 @@ C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=R8 w=2e-6 l=78e-6 model=rhigh body=VSS 
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=p29 lab=B3}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=p30 lab=VSS}
 T {lower divider half, units interleaved with the upper half} 1000 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=p31 lab=VOUT}
 C {devices/lab_pin.sym} 600 230 0 0 {name=p32 lab=VFB}
-T {feed-forward, cancels the tap pole} 620 150 0 0 0.2 0.2 {}
+T {feed-forward, 0.5 pF, cancels the tap pole and keeps 55 degrees at ss_cold with the filtered reference} 620 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 900 170 0 0 {name=p33 lab=VFB}
 C {devices/lab_pin.sym} 900 230 0 0 {name=p34 lab=VSS}
