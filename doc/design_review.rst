@@ -232,3 +232,150 @@ regulator's operating point then fails to converge in about one run in six.
      - A buffer drives the filtered node during wake and hands over to the
        pseudo-resistor after the delay
      - attempt 2, ``wake_time`` (6.39 us at tt, 11.58 us at ss_cold)
+
+Review of the drawn core
+------------------------
+
+The landed design with its core, OTA and start-up drawn was run from a clean
+clone and read as layout and waveforms. Supply and enable cases that no row
+named were run on the same design. The findings below were taken into the
+design, and each names the row or record that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - VREF overshoots at every wake on the extracted core (0.94 V at tt,
+       1.00 V at ss_cold, 0.83 V at ff_hot against 0.60 V), and at ss_cold the
+       kick fires a second time at 4 us. The extraction was blamed, but the
+       cause lies in the start-up (design notes, reference overshoot at wake).
+     - serious
+     - The kick pulls VG only as far as a replica diode allows and is
+       released on the mirror current, and the OTA balances VP's slew
+     - own rows ``vref_peak`` (at most 0.66 V) and ``kick_count`` (exactly
+       one) at every corner
+   * - 24
+     - A supply step of 0.9 V in 1 us moves VOUT by +325 mV and -142 mV,
+       because VIN couples into the high-impedance string tap through the
+       error amplifier's input wells and the loop doubles it.
+     - serious
+     - The amplifier's reference comes from a 0.1 kHz filter with 61 pF, and
+       its input wells sit on their tail
+     - own rows ``line_step_high`` and ``line_step_low`` at 0 and 10 mA at
+       every corner, with ``rise_mv`` and ``fall_mv``
+   * - 25
+     - At no load a 10 us supply ramp ends at 1.283 V and the return from a
+       dip to 0.9 V peaks at 1.51 V, because the reference and the soft-start
+       do not restart and only the divider discharges an overshoot.
+     - serious
+     - A supply monitor holds the enable low while VIN is below about 2 V,
+       so every supply event begins as a wake, and the soft-start waits for
+       the amplifier's bias
+     - own rows ``supply_ramp_peak`` and ``supply_ramp_end`` (10 us and 1 ms
+       at no load), ``supply_dip_peak`` and ``supply_dip_end`` at every
+       corner
+   * - 26
+     - R1 and R2 are built from different rhigh units, so a global width shift
+       of the poly moves their ratio and VOUT by about -1.6 mV for each 10 nm.
+     - moderate
+     - Not built yet, listed in ``signoff/pending``
+     - the drawn core's LVS and ``make mismatch-split`` once built
+   * - 27
+     - About 87 ohm of metal lies in R1's current path and lowers VOUT by
+       about 0.6 mV, which the capacitance-only extraction does not show.
+     - minor
+     - Recorded, and left in the drawn core
+     - design notes, metal in the R1 path
+
+Reference filter with a start buffer
+------------------------------------
+
+The filter of the low-noise reference was proposed as a series rhigh resistor
+of about 27 MOhm and 60 pF of MIM between the string tap and the error
+amplifier, a five-transistor buffer that charges the capacitor at wake
+through a switch across the resistor, and a timer that ends the bypass. One
+reviewer who had no part in it was given the requirements, the plan and the
+proposal only, worked the wake, supply ramp, supply dip, re-enable, leakage,
+PSRR and supply step cases at three corners by hand and with ngspice decks of
+single kit devices and ideal sources, and did not simulate the regulator. The
+built filter (``xschem/reference_filter.py``) takes the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 40
+     - A 1 uA timer current into 1 pF ends the bypass 1 to 3 us after the
+       enable, while VREF is near 0.2 V, and the filter then charges over
+       milliseconds, so every wake fails.
+     - serious
+     - The timer is charged by a 0.3u/100u PMOS into 4 pF, which ends the
+       bypass 14 us (tt) to 30 us (ss_cold) after the enable
+     - ``wake_time`` and ``regulation`` at every corner
+   * - 41
+     - With EN tied to VIN nothing resets the timer on a slow supply ramp or a
+       dip to 0.9 V, so the bypass ends before the core holds 0.6 V, and VOUT
+       returns up to 59 mV low.
+     - serious
+     - The supply monitor holds ENI low below about 2 V, which resets the
+       timer and closes the bypass
+     - ``start_ramp``, ``supply_ramp_end``, ``supply_dip_end``
+   * - 42
+     - Through the filter a trim code written to the tap would reach VOUT only
+       after milliseconds, against the 20 us of the trimmed bandgap's plan.
+     - serious
+     - Not built yet. The trim write must re-arm the bypass when the trim is
+       built
+     - the trim rows, once built
+   * - 43
+     - The input devices' wells on VIN couple VIN into the filtered node at
+       -49 dB, which leaves little room for the 40 dB PSRR row.
+     - moderate
+     - The three input devices of the error amplifier have their wells on the
+       tail
+     - ``psrr_1k`` (54.3 dB at ss_cold), ``line_step_high``
+   * - 44
+     - One signal opens the switch and stops the buffer's tail, so the tail
+       can drop while the switch still conducts and step VREF by up to
+       -3.4 mV.
+     - moderate
+     - The timer is read at two thresholds. The switch opens at the lower
+       one, and the buffer stops at the higher one, several microseconds later
+     - ``regulation`` and the dc rows
+   * - 45
+     - A buffer with 28 uS of transconductance settles VREF to 2% only after
+       9.5 us at tt and 15.3 us at ss_cold.
+     - minor
+     - A tail of about 20 uA and 40u/2u inputs, so the buffer follows the tap
+       within a few microseconds
+     - ``wake_time``, ``wake_time_10us``
+   * - 46
+     - rhigh's temperature coefficient and corners move the pole to 159 Hz at
+       ff_hot, where the plan's table predicts about 76 uVrms.
+     - minor
+     - 44 MOhm of rhigh (30 units), so the pole lies near 80 Hz at tt and
+       below 130 Hz at ff_hot
+     - ``output_noise`` at every corner
+   * - 47
+     - The current budget leaves about 3 uA for the filter's bias and the
+       supply monitor.
+     - minor
+     - The buffer and the timer draw current only during wake, and the
+       monitor's detector stays under 1 uA
+     - ``quiescent_current``
+   * - 48
+     - The filter's area is not stated. It is about 0.05 mm2.
+     - minor
+     - Stated in the datasheet
+     - the datasheet
