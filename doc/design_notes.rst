@@ -295,3 +295,45 @@ It lowers the PTAT term by about 140 uV of delta VBE, so VOUT sits about
 only, so the simulated figures do not show this shift. The error is small
 against the 60 mV band and is left in the drawn core, and a later drawing
 should route VN so that its metal lies outside R1's current path.
+
+Filter resistor on the tap
+--------------------------
+
+The first reference filter hung its 44 MOhm resistor between the string tap
+and VREF. The resistor's distributed capacitance, about 0.7 pF, charged from
+both ends at wake, and the half that came through the tap's 0.65 MOhm pulled
+the tap 12 mV low for about 20 us. The switch opened while the tap was still
+low, and VOUT settled at 1.180 V at tt against 1.190 V. The resistor now
+hangs on the buffer's output, which charges it at wake, and a switch joins
+that node to the tap once the buffer is off.
+
+Start buffer in strong inversion
+--------------------------------
+
+The first start buffer had 20u/4u inputs, which at 7 uA a side run in strong
+inversion with about 50 uS of transconductance. It followed the tap with a
+time constant near 1 us and lagged it by tens of millivolts for most of the
+wake. The inputs are now 40u/2u, with the same gate area for offset, and the
+tail about 20 uA.
+
+Loop margin with the filtered reference
+---------------------------------------
+
+With the error amplifier's reference input on the filter's 61 pF, the phase
+margin at ss_cold and 10 mA fell from 66 to 48 degrees and the crossover rose
+from 1.7 to 2.6 MHz. On the string tap, whose Thevenin resistance is
+0.65 MOhm, the input device's gate had followed the tail above about
+400 kHz, which halved the pair's transconductance at the crossover. The same
+run with the amplifier's reference input moved back to the tap gave 65
+degrees. The feed-forward capacitor across the upper divider half is now
+0.5 pF (18 um by 18 um) instead of 1 pF, which gives 58 degrees at ss_cold
+and 70 degrees at tt.
+
+Enable ramp stop with the filter
+--------------------------------
+
+With the filter in place, the enable ramp at tt stopped at 2.1 ms with
+"timestep too small" at an npn13G2 of the extracted core, as the kick fired.
+A 1 TOhm shunt on every node, as the dc bench already had, let the run
+finish. Every transient bench now sets it, because it moves no figure by a
+measurable amount.
