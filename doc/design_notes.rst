@@ -335,5 +335,6 @@ Enable ramp stop with the filter
 With the filter in place, the enable ramp at tt stopped at 2.1 ms with
 "timestep too small" at an npn13G2 of the extracted core, as the kick fired.
 A 1 TOhm shunt on every node, as the dc bench already had, let the run
-finish. Every transient bench now sets it, because it moves no figure by a
-measurable amount.
+finish. Every transient bench now sets it. Each shunt takes under a
+picoampere at these levels, and the final output of the typical wake moved by
+0.1 mV with it.
