@@ -6,7 +6,7 @@
 .subckt bandgap_open VIN VSS ENI ENB VREF IB1 IB2 VGO VGI
 xcore VIN VSS ENI ENB VGI NB VP VN VBG VREF IB1 IB2 bandgap_core
 xota VIN VSS NB VN VP VGO bandgap_ota
-xstartup VIN VSS ENI ENB VBG VGI bandgap_startup
+xstartup VIN VSS ENI ENB VBG NB VGI bandgap_startup
 .ends bandgap_open
 
 * Closed loop
