@@ -203,21 +203,46 @@ now two fingers (4u/8u, ``ng=2``), drawn A B B A.
 Reference overshoot on the extracted core
 -----------------------------------------
 
-Found in the wake waveforms of the CI run on commit 8247c9c and not fixed.
-With the core extracted, VREF overshoots at wake to 0.93 V at tt and 0.92 V at
-ss_cold (0.68 V on the schematic) for about a microsecond, and at ss_cold it
-then falls to 0.55 V, so VBG drops below M6's threshold and the kick fires a
-second time at 4 us before the reference settles. The output does not follow,
-because the soft-start is still below VREF then. At ff_hot the soft-start
-crosses VREF while it is still 9 mV high, and VOUT peaks at 1.212 V against a
-final 1.196 V. The extracted wiring of the Q2 array adds capacitance on VN, so
-VP's balance capacitor no longer matches it. A larger VP capacitance or a
-smaller VN wiring load is the fix to try.
+VREF overshot at every wake, to 0.94 V at tt, 1.00 V at ss_cold and 0.82 V at
+ff_hot against 0.60 V, and at ss_cold the kick fired a second time at 3.8 us.
+The wiring of VN was not the cause. With every extracted wiring capacitor of
+the core removed, VREF still peaked at 0.86 V at ss_cold, and the schematic
+core at 0.82 V. Two effects added up.
 
-The wake runs of commit 0d28bd9 (``signoff sim signoff/potra.toml wake
---corner ss_cold,ff_hot --samples 0``) still show it, larger at ss_cold:
-VREF peaks at 1.004 V there and at 0.825 V at ff_hot, while VOUT peaks at
-1.188 V and 1.218 V, so no row is missed.
+* The kick pulled VG about 0.2 V past its final level (1.49 V against
+  1.686 V at ss_cold). M6 releases on VBG, which follows the mirror current
+  within about 0.2 us, but VG falls at about 2 V/us, so the release came after
+  the overshoot. VG then stayed there for about a microsecond, because the
+  OTA's NMOS inputs cannot act until VP and VN reach about 0.9 V, and the
+  mirror ran at several times its final current. VBG peaked at 1.9 V.
+* While VP and VN charged, VP rose 15% to 20% faster than VN. When both
+  entered the OTA's input range, the OTA read that lead as too little current,
+  pulled VG down once more and then back up past its final level. At ss_cold
+  VBG fell to 0.81 V, below M6's threshold at -40 C, and the kick fired again.
+
+A slower kick (L of 40 um) or a release on NB alone lowered the peak only to
+0.92 V at ss_cold, because VG kept moving while the release node charged.
+The kick now pulls VG through a bound. A PMOS diode (M8, 24u/8u) is joined
+to VG by M9 while X is high, so VG cannot fall below the level at which M8
+carries the kick's current, which is about 1.7 V at ss_cold, close to the
+final 1.686 V, and 0.1 V to 0.25 V above the final level at tt and ff_hot.
+An inverter (M10, M11) with no static current drives M9 from X. Two 1.35 pF
+MIM units on VP in the OTA (C1A, C1B) match VP's charge rate to VN's. VREF
+then peaks at 0.648 V at tt, 0.633 V at ss_cold and 0.645 V at ff_hot, with
+one kick at every corner.
+
+Start-up held by its own bound
+------------------------------
+
+With the bound in place and the release on VBG alone, the reference stayed
+half started at ff_hot. The kick's current does not track the core's (5.6 uA
+against 0.97 uA a mirror unit at ss_cold, 8.5 uA against 3.4 uA at ff_hot),
+so at ff_hot the bound held the mirror well below its final current.
+VBG rested at 0.65 V, M6 only partly beat the lift, and X settled near 2 V,
+which weakened the kick further and held the state. A release device on NB
+(M12, 16u/2u) now beats the lift from about a quarter of the final mirror
+current at every corner, so X falls to ground and the OTA completes the
+start from the bound. M6 on VBG is kept as a second release.
 
 Error amplifier sweep of the model bench
 ----------------------------------------

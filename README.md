@@ -35,8 +35,8 @@ other blocks are simulated from their schematics with estimated wire loads.
 |---|---|---|
 | `enable_buffer` | xschem | Schmitt input, weak pull-down on EN, ENI and ENB drivers |
 | `bandgap_core` | xschem, generated, drawn | PMOS mirror at 4:1, Q1 (32 units) and Q2 (256 units) on a shared lift resistor, R1, M3 into R2 and Q3 (8 units), tapped string, bias legs |
-| `bandgap_ota` | xschem, drawn | five-transistor OTA, NMOS inputs, two tail units |
-| `bandgap_startup` | xschem, drawn | M5 lifts node X from ENI, M4 kicks VG low, M6 on VBG releases the kick |
+| `bandgap_ota` | xschem, drawn | five-transistor OTA, NMOS inputs, two tail units, slew balance MIM on VP |
+| `bandgap_startup` | xschem, drawn | M5 lifts node X from ENI, M4 kicks VG low down to the bound of a replica diode (M8), M12 on NB and M6 on VBG release the kick |
 | `error_amp` | xschem | PMOS-input folded cascode, gain resistor to a pass replica, soft-start input |
 | `gate_buffer` | xschem | PMOS source follower with a slew boost on its pull-up |
 | `pass_stage` | xschem | pass device, 2:1 divider, feed-forward capacitor, gate pull-up |
