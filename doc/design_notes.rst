@@ -221,15 +221,16 @@ core at 0.82 V. Two effects added up.
   VBG fell to 0.81 V, below M6's threshold at -40 C, and the kick fired again.
 
 A slower kick (L of 40 um) or a release on NB alone lowered the peak only to
-0.92 V at ss_cold, because VG kept moving while the release node charged.
+0.92 V to 0.94 V at ss_cold, because VG kept moving while the release node charged.
 The kick now pulls VG through a bound. A PMOS diode (M8, 24u/8u) is joined
 to VG by M9 while X is high, so VG cannot fall below the level at which M8
-carries the kick's current, which is about 1.7 V at ss_cold, close to the
-final 1.686 V, and 0.1 V to 0.25 V above the final level at tt and ff_hot.
-An inverter (M10, M11) with no static current drives M9 from X. Two 1.35 pF
-MIM units on VP in the OTA (C1A, C1B) match VP's charge rate to VN's. VREF
-then peaks at 0.648 V at tt, 0.633 V at ss_cold and 0.645 V at ff_hot, with
-one kick at every corner.
+carries the kick's current. At release VG is 1.660 V at ss_cold, 26 mV under
+its final 1.686 V, and 0.04 V (tt) to 0.2 V (ff_hot) above its final level,
+where the OTA completes the start. An inverter (M10, M11) with no static
+current drives M9 from X. Three 1.35 pF MIM units on VP in the OTA (C1A to
+C1C) match VP's charge rate to VN's. VREF then peaks at 0.625 V at tt,
+0.633 V at ss_cold and 0.636 V at ff_hot, with one kick at every corner. With
+two units the peak was 0.648 V at tt.
 
 Start-up held by its own bound
 ------------------------------
@@ -240,9 +241,16 @@ against 0.97 uA a mirror unit at ss_cold, 8.5 uA against 3.4 uA at ff_hot),
 so at ff_hot the bound held the mirror well below its final current.
 VBG rested at 0.65 V, M6 only partly beat the lift, and X settled near 2 V,
 which weakened the kick further and held the state. A release device on NB
-(M12, 16u/2u) now beats the lift from about a quarter of the final mirror
+(M12, 16u/2u) now beats the lift from under a third of the final mirror
 current at every corner, so X falls to ground and the OTA completes the
 start from the bound. M6 on VBG is kept as a second release.
+
+Start-up layout
+---------------
+
+The first layout of the bound and release devices failed LVS with NB and X
+as one net, because X's Metal2 riser to M11's gate crossed the Metal2 that
+joins M12's gates. X now turns beside M10 and rises left of M9's gate.
 
 Error amplifier sweep of the model bench
 ----------------------------------------

@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=p18 lab=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p19 lab=ENB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=p20 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=p21 lab=VSS}
-T {bound, 24u/8u. With the kick's current it holds VG where the core mirror runs at 0.6 to 1 of its final current, so VG cannot overshoot while VP and VN are still too low for the OTA.} 640 -410 0 0 0.2 0.2 {}
+T {bound, 24u/8u. At the kick's current it stops VG within about 30 mV of its final level or above it, so the mirror cannot overshoot while VP and VN are still too low for the OTA.} 640 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M8 l=8u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=p35 lab=BOUND}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=p36 lab=BOUND}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 620 170 0 0 {name=p47 lab=XB}
 C {devices/lab_pin.sym} 580 200 0 0 {name=p48 lab=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=p49 lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 0 {name=p50 lab=VSS}
-T {release on the mirror current, 16u/2u against the NB diode's two 4u/4u units, so it beats M5 from about a quarter of the final current} 340 -10 0 0 0.2 0.2 {}
+T {release on the mirror current, 16u/2u against the NB diode's two 4u/4u units, so it beats M5 from under a third of the final current} 340 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M12 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=p51 lab=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=p52 lab=NB}
