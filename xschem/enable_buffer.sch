@@ -161,6 +161,10 @@ C {devices/lab_pin.sym} 1380 560 0 0 {name=p107 lab=OK}
 C {devices/lab_pin.sym} 1420 560 0 0 {name=p108 lab=VSS}
 C {devices/lab_pin.sym} 1420 590 0 0 {name=p109 lab=VSS}
 T {supply-low driver} 1440 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 600 0 0 {name=C5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=p110 lab=VIN}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=p111 lab=D}
+T {Power-up capacitor, about 50 fF. It lifts D with a fast supply ramp, which R4 alone is too slow to do, so the monitor reads a low supply from the start.} 1040 580 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p55 lab=VIN}
 C {devices/iopin.sym} -400 -270 0 0 {name=p56 lab=VSS}
 C {devices/ipin.sym} -400 -240 0 0 {name=p57 lab=EN}
