@@ -42,6 +42,11 @@ def build():
         sheet.mim(f"CF{index + 1}", 300 * (index % 15), -900 + 100 * (index // 15),
                   CAPACITOR_W, CAPACITOR_L, "VREF", "VSS", "filter capacitor, 1.35 pF a unit")
 
+    # Tap load
+    # The error amplifier's 200 um2 input gate used to load the tap. Without it
+    # the tap passed the enable edge's charge as a spike above 0.7 V at ff_hot.
+    sheet.mim("CTAP", 1500, -500, "26u", "26u", "TAP", "VSS", "tap load, 1 pF")
+
     # Start buffer
     # It charges the filter capacitor during wake, because the string's
     # 0.65 MOhm at the tap would take about 40 us to do it alone.
