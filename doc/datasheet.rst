@@ -83,11 +83,15 @@ Enable
    POTRA off. EN may rise as slowly as 1 V/ms, and it may also be tied to VIN,
    in which case POTRA starts as the supply ramps. In shutdown every internal
    node is clamped, so each wake starts from the same state, including a
-   re-enable while VOUT is still charged.
+   re-enable while VOUT is still charged. A supply monitor keeps POTRA in
+   shutdown while VIN is below about 2.0 V rising and 1.7 V falling, so a
+   supply dip that collapses the reference gives a clean restart. The monitor
+   is switched off with EN.
 
 Wake-up
    When EN rises, the start-up kicks the bandgap into its working point, the
-   reference settles, and the soft-start brings VOUT up at a bounded rate. At
+   reference settles, and about 3 us after the error amplifier is biased the
+   soft-start brings VOUT up from zero at a bounded rate. At
    the fast corner the supply current during wake stays under 80 mA with the
    100 nF capacitor and a 120 ohm load.
 

@@ -284,3 +284,59 @@ full in the attempts at the output noise row.
 * A plain 29 pF capacitor on the string tap, the third attempt, lowered the
   noise only to 107 uVrms and slowed VREF so much that the output was still at
   1.128 V at the end of the wake run. It was removed.
+
+Supply dip and fast supply ramp at no load
+------------------------------------------
+
+With EN tied to VIN, a dip to 0.9 V left ENI high, because the Schmitt input
+still reads 0.9 V as a high level. No clamp was asserted, so RDY stayed near
+VIN and SS stayed near 0.9 V, and the start-up did not kick on the return.
+SS was already above VREF while the reference came back with its overshoot,
+and VOUT rose to 1.34 V (tt) and 1.37 V (ff_hot). On a 10 us supply ramp at
+ff_hot the amplifier was biased from about 1.8 V, while the reference still
+overshot, and VOUT ended at 1.28 V. At no load only the divider discharges
+such an overshoot. Two changes fix both cases:
+
+* A supply monitor in the enable buffer holds ENI low below about 2.0 V
+  rising and 1.7 V falling, so every clamp resets during a dip and on a
+  ramp. It needs no reference and is switched off with EN.
+* SS is released about 3 us after RDY, by an RC of R5 and C9, so it ramps
+  from zero after the reference has settled.
+
+Supply monitor threshold over corners
+-------------------------------------
+
+The first detector had a PMOS load with its gate on SB. Its trip points
+spread from 1.50 V (ff_hot) to 2.44 V (ss_cold) falling, because the load's
+current rises with the square of VIN as the detector's does, so a small
+change of either threshold moves the balance point a long way. The load is
+now an 8.4 MOhm rhigh resistor, whose current follows VIN linearly, and the
+detector is a 0.3u/30u NMOS that trips near 1.25 V of gate drive, where its
+current barely changes with temperature. The trip points are then within
+about 0.15 V over the five corners in a bench of the monitor alone.
+
+With the hysteresis PMOS driven from the detector node, the hysteresis fell
+to about 10 mV at ff_hot, because that node moves slowly through the PMOS
+threshold. The PMOS is now driven from the buffered LOW signal.
+
+Supply monitor at the start of a fast ramp
+------------------------------------------
+
+At the start of a 10 us supply ramp the detector node D was still near zero
+from its shutdown reset when the logic began to work, so the monitor read a
+good supply. ENI rose at 0.66 V, the start-up kicked at 0.7 V, and the
+monitor reset everything again near 1 V. The tt run stopped there with
+timestep too small at an npn13G2 of the core. C5 (about 50 fF from VIN to D)
+now lifts D with a fast ramp, and R4 holds it on a slow one.
+
+Soft-start delay
+----------------
+
+The first delay held the soft-start source off by pulling SSB to VIN, and
+opened R4 from PB with a switch during the delay. While the RC node passed
+the inverter threshold slowly, both switches conducted at once, so current
+from VIN flowed into PB and starved the bias. RDY fell, the delay restarted,
+and the amplifier's bias oscillated with a period of about 3.5 us. The delay
+now acts only on the SS clamp (M29), and R4 stays on PB. The ramp therefore
+starts at its full rate, and the wake inrush at ff_hot fell from 72.6 mA to
+64.7 mA because the loop is already biased when SS is released.

@@ -212,13 +212,13 @@ C {devices/lab_pin.sym} 320 1430 0 0 {name=p134 lab=SS}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=p135 lab=SSB}
 C {devices/lab_pin.sym} 320 1370 0 0 {name=p136 lab=VIN}
 C {devices/lab_pin.sym} 320 1400 0 0 {name=p137 lab=VIN}
-T {Soft-start source, a quarter unit. Its gate follows PB through R4 and C8, so the ramp starts with no slope and the loop takes hold gently.} 340 1350 0 0 0.2 0.2 {}
+T {Soft-start source, a quarter unit. Its gate follows PB through R4 and C8, so the bias step at enable does not reach SS.} 340 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=p138 lab=SS}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=p139 lab=RDYB}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=p139 lab=RDYS}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=p140 lab=VSS}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=p141 lab=VSS}
-T {Soft-start clamp. It holds SS at VSS until the tail is biased and the reference has settled, because the tail edge couples SS up through M27 and the loop would then charge the output in a step.} 640 1350 0 0 0.2 0.2 {}
+T {Soft-start clamp. It holds SS at VSS until the tail is biased and the reference has settled, because the tail edge couples SS up through M27 and the loop would then charge the output in a step. Its gate falls slowly with RDYS, so SS starts with no slope.} 640 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=C6 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1370 0 0 {name=p142 lab=SS}
 C {devices/lab_pin.sym} 900 1430 0 0 {name=p143 lab=VSS}
@@ -248,42 +248,18 @@ C {devices/lab_pin.sym} 2400 1370 0 0 {name=p156 lab=VIN}
 C {devices/lab_pin.sym} 2400 1430 0 0 {name=p157 lab=SSB}
 T {soft-start delay, 1 pF} 2440 1350 0 0 0.2 0.2 {}
 T {Reference settling delay} 0 1600 0 0 0.3 0.3 {}
-T {RDY reaches the soft-start about 3 us late, so SS starts from zero after the reference has settled. An RC of rhigh and MIM sets the delay, so it does not follow the PTAT bias.} 0 1640 0 0 0.2 0.2 {}
+T {RDY reaches the soft-start clamp 2 us to 4 us late, so SS starts from zero after the reference has settled. An RC of rhigh and MIM sets the delay, so it does not follow the PTAT bias.} 0 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=R5 w=0.5e-6 l=1300e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=p158 lab=RDYN}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=p159 lab=RDYS}
 T {4.2 MOhm} 20 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=C9 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=C9 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1770 0 0 {name=p160 lab=RDYS}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=p161 lab=VSS}
-T {1 pF, 4.2 us with R5} 340 1750 0 0 0.2 0.2 {}
+T {0.5 pF, 2.1 us with R5} 340 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1800 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1830 0 0 {name=p162 lab=RDYS}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=p163 lab=ENI}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=p164 lab=VIN}
 C {devices/lab_pin.sym} 620 1800 0 0 {name=p165 lab=VIN}
 T {Delay reset. It charges C9 at once, so a short EN low still restarts the whole delay.} 640 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1800 0 0 {name=M33 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1830 0 0 {name=p166 lab=RDYD}
-C {devices/lab_pin.sym} 880 1800 0 0 {name=p167 lab=RDYS}
-C {devices/lab_pin.sym} 920 1770 0 0 {name=p168 lab=VIN}
-C {devices/lab_pin.sym} 920 1800 0 0 {name=p169 lab=VIN}
-T {delayed ready inverter} 940 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=M34 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1770 0 0 {name=p170 lab=RDYD}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=p171 lab=RDYS}
-C {devices/lab_pin.sym} 1220 1830 0 0 {name=p172 lab=VSS}
-C {devices/lab_pin.sym} 1220 1800 0 0 {name=p173 lab=VSS}
-T {delayed ready inverter} 1240 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1800 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1830 0 0 {name=p182 lab=RDYB}
-C {devices/lab_pin.sym} 2080 1800 0 0 {name=p183 lab=RDYD}
-C {devices/lab_pin.sym} 2120 1770 0 0 {name=p184 lab=VIN}
-C {devices/lab_pin.sym} 2120 1800 0 0 {name=p185 lab=VIN}
-T {delayed ready inverter} 2140 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1800 0 0 {name=M38 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1770 0 0 {name=p186 lab=RDYB}
-C {devices/lab_pin.sym} 2380 1800 0 0 {name=p187 lab=RDYD}
-C {devices/lab_pin.sym} 2420 1830 0 0 {name=p188 lab=VSS}
-C {devices/lab_pin.sym} 2420 1800 0 0 {name=p189 lab=VSS}
-T {delayed ready inverter} 2440 1750 0 0 0.2 0.2 {}

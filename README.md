@@ -33,11 +33,11 @@ other blocks are simulated from their schematics with estimated wire loads.
 
 | Cell | Kind | Contents |
 |---|---|---|
-| `enable_buffer` | xschem | Schmitt input, weak pull-down on EN, ENI and ENB drivers |
+| `enable_buffer` | xschem | Schmitt input, weak pull-down on EN, supply monitor, ENI and ENB drivers |
 | `bandgap_core` | xschem, generated, drawn | PMOS mirror at 4:1, Q1 (32 units) and Q2 (256 units) on a shared lift resistor, R1, M3 into R2 and Q3 (8 units), tapped string, bias legs |
 | `bandgap_ota` | xschem, drawn | five-transistor OTA, NMOS inputs, two tail units |
 | `bandgap_startup` | xschem, drawn | M5 lifts node X from ENI, M4 kicks VG low, M6 on VBG releases the kick |
-| `error_amp` | xschem | PMOS-input folded cascode, gain resistor to a pass replica, soft-start input |
+| `error_amp` | xschem | PMOS-input folded cascode, gain resistor to a pass replica, soft-start input with a delayed release |
 | `gate_buffer` | xschem | PMOS source follower with a slew boost on its pull-up |
 | `pass_stage` | xschem | pass device, 2:1 divider, feed-forward capacitor, gate pull-up |
 | `bandgap` | SPICE | joins the three bandgap cells (`spice/bandgap.spice`) |
@@ -48,9 +48,13 @@ its 296 bipolar units are each an instance of their own. Edit the script and
 run it again rather than editing the schematic.
 
 At wake the error amplifier follows the lower of VREF and a soft-start ramp
-(SS), a capacitor charged by a bias current once the amplifier is biased. The
-ramp sets the output's charge rate, so the supply current stays under 80 mA
-while the output rises.
+(SS), a capacitor charged by a bias current. SS is held at VSS until about
+3 us after the amplifier is biased, so it always ramps from zero after the
+reference has settled. The ramp sets the output's charge rate, so the supply
+current stays under 80 mA while the output rises. A supply monitor in the
+enable buffer holds ENI low while VIN is below about 2 V, so a supply ramp or
+a supply dip with EN tied to VIN restarts the reference and the soft-start as
+an enable edge does.
 
 ## Pins
 
