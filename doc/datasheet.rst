@@ -84,7 +84,7 @@ Enable
    in which case POTRA starts as the supply ramps. In shutdown every internal
    node is clamped, so each wake starts from the same state, including a
    re-enable while VOUT is still charged. A supply monitor keeps POTRA in
-   shutdown while VIN is below about 2.0 V rising and 1.7 V falling, so a
+   shutdown while VIN is below about 1.9 V rising and 1.65 V falling, so a
    supply dip that collapses the reference gives a clean restart. The monitor
    is switched off with EN.
 

@@ -297,8 +297,8 @@ ff_hot the amplifier was biased from about 1.8 V, while the reference still
 overshot, and VOUT ended at 1.28 V. At no load only the divider discharges
 such an overshoot. Two changes fix both cases:
 
-* A supply monitor in the enable buffer holds ENI low below about 2.0 V
-  rising and 1.7 V falling, so every clamp resets during a dip and on a
+* A supply monitor in the enable buffer holds ENI low below about 1.9 V
+  rising and 1.65 V falling, so every clamp resets during a dip and on a
   ramp. It needs no reference and is switched off with EN.
 * SS is released about 3 us after RDY, by an RC of R5 and C9, so it ramps
   from zero after the reference has settled.
@@ -312,8 +312,10 @@ current rises with the square of VIN as the detector's does, so a small
 change of either threshold moves the balance point a long way. The load is
 now an 8.4 MOhm rhigh resistor, whose current follows VIN linearly, and the
 detector is a 0.3u/30u NMOS that trips near 1.25 V of gate drive, where its
-current barely changes with temperature. The trip points are then within
-about 0.15 V over the five corners in a bench of the monitor alone.
+current barely changes with temperature. On a slow supply ramp of the
+enable buffer alone, ENI now rises at 1.90 V to 2.05 V and falls at 1.63 V
+to 1.75 V over tt, ss_cold, ff_hot, ss_hot and ff_cold. The monitor adds
+1.3 uA to the quiescent current at tt.
 
 With the hysteresis PMOS driven from the detector node, the hysteresis fell
 to about 10 mV at ff_hot, because that node moves slowly through the PMOS
@@ -336,7 +338,14 @@ The first delay held the soft-start source off by pulling SSB to VIN, and
 opened R4 from PB with a switch during the delay. While the RC node passed
 the inverter threshold slowly, both switches conducted at once, so current
 from VIN flowed into PB and starved the bias. RDY fell, the delay restarted,
-and the amplifier's bias oscillated with a period of about 3.5 us. The delay
-now acts only on the SS clamp (M29), and R4 stays on PB. The ramp therefore
-starts at its full rate, and the wake inrush at ff_hot fell from 72.6 mA to
-64.7 mA because the loop is already biased when SS is released.
+and the amplifier's bias oscillated with a period of about 3.5 us.
+
+The second delay left R4 on PB and released the SS clamp (M29) through two
+inverters, so SS started at its full rate. The wake was clean, but the loop
+bench at no load found its operating point 11 mV (tt) and 148 mV (ff_hot)
+above regulation, with the pass gate at VIN and a loop gain below 1 at
+10 Hz. A delay twice as long gave the same result. M29's gate now sits on the
+RC node itself, so the clamp lets go over about a microsecond and SS starts
+with no slope, as it did before the delay. The delay then runs from RDY
+until RDYS falls to M29's threshold, and it adds 2.4 us (ff_hot) to 3.2 us
+(tt) to the wake.

@@ -94,7 +94,7 @@ C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=C3 model=cparasitic C=20f spicep
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=p53 lab=EN}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=p54 lab=VSS}
 T {Supply monitor} 0 300 0 0 0.3 0.3 {}
-T {Holds ENI low while VIN is below about 2.0 V rising and 1.7 V falling. It runs without the reference and is switched off with EN.} 0 340 0 0 0.2 0.2 {}
+T {Holds ENI low while VIN is below about 1.9 V rising and 1.65 V falling. It runs without the reference and is switched off with EN.} 0 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M15 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 0 {name=p68 lab=VIN}
 C {devices/lab_pin.sym} -20 440 0 0 {name=p69 lab=SB}

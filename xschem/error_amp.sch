@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 2400 1370 0 0 {name=p156 lab=VIN}
 C {devices/lab_pin.sym} 2400 1430 0 0 {name=p157 lab=SSB}
 T {soft-start delay, 1 pF} 2440 1350 0 0 0.2 0.2 {}
 T {Reference settling delay} 0 1600 0 0 0.3 0.3 {}
-T {RDY reaches the soft-start clamp 2 us to 4 us late, so SS starts from zero after the reference has settled. An RC of rhigh and MIM sets the delay, so it does not follow the PTAT bias.} 0 1640 0 0 0.2 0.2 {}
+T {RDY reaches the soft-start clamp about 3 us late, so SS starts from zero after the reference has settled. An RC of rhigh and MIM sets the delay, so it does not follow the PTAT bias.} 0 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=R5 w=0.5e-6 l=1300e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=p158 lab=RDYN}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=p159 lab=RDYS}

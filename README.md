@@ -2,7 +2,7 @@
 
 POTRA is a 1.2 V, 10 mA low-dropout regulator for the core domain of a
 microcontroller, on IHP SG13G2. It runs from a 2.7 V to 3.6 V supply, leaks
-under 1 uA when disabled and is in regulation within about 12 us after its
+under 1 uA when disabled and is in regulation within about 15 us after its
 enable rises. Its bandgap reference and the reference's three-transistor
 start-up are part of the IP, so the wake-up you see in simulation is the whole
 circuit's, with no ideal source anywhere inside it.
