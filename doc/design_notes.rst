@@ -349,3 +349,15 @@ RC node itself, so the clamp lets go over about a microsecond and SS starts
 with no slope, as it did before the delay. The delay then runs from RDY
 until RDYS falls to M29's threshold, and it adds 2.4 us (ff_hot) to 3.2 us
 (tt) to the wake.
+
+Output noise at ss_cold with the supply monitor
+-----------------------------------------------
+
+Found in the noise runs and not fixed. With the supply monitor and the
+soft-start delay, the output noise at ss_cold rose from 192 uVrms to
+254 uVrms, while tt stayed at 251 uVrms and ff_hot fell to 181 uVrms. The
+operating point of the noise bench at ss_cold is the same to the last digit
+printed (VOUT, VREF, VBG, SS, the pass gate and the start-up node). Either
+change alone gives 246 uVrms (monitor only) or 257 uVrms (delay only), and
+neither adds a path from its resistors to VOUT that a hand analysis finds,
+so the noise contributors of both runs must be compared next.
