@@ -359,5 +359,8 @@ soft-start delay, the output noise at ss_cold rose from 192 uVrms to
 operating point of the noise bench at ss_cold is the same to the last digit
 printed (VOUT, VREF, VBG, SS, the pass gate and the start-up node). Either
 change alone gives 246 uVrms (monitor only) or 257 uVrms (delay only), and
-neither adds a path from its resistors to VOUT that a hand analysis finds,
-so the noise contributors of both runs must be compared next.
+neither adds a path from its resistors to VOUT that a hand analysis finds.
+The largest contributors are the same bandgap core and OTA devices in both
+runs, each about 1.5 times larger at VOUT with the change, so the transfer
+from the reference to VOUT in the noise analysis has changed, not the
+sources. The cause of that was not found.
