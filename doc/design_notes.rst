@@ -371,3 +371,82 @@ A 1 TOhm shunt on every node, as the dc bench already had, let the run
 finish. Every transient bench now sets it. Each shunt takes under a
 picoampere at these levels, and the final output of the typical wake moved by
 0.1 mV with it.
+Supply dip and fast supply ramp at no load
+------------------------------------------
+
+With EN tied to VIN, a dip to 0.9 V left ENI high, because the Schmitt input
+still reads 0.9 V as a high level. No clamp was asserted, so RDY stayed near
+VIN and SS stayed near 0.9 V, and the start-up did not kick on the return.
+SS was already above VREF while the reference came back with its overshoot,
+and VOUT rose to 1.34 V (tt) and 1.37 V (ff_hot). On a 10 us supply ramp at
+ff_hot the amplifier was biased from about 1.8 V, while the reference still
+overshot, and VOUT ended at 1.28 V. At no load only the divider discharges
+such an overshoot. Two changes fix both cases:
+
+* A supply monitor in the enable buffer holds ENI low below about 1.9 V
+  rising and 1.65 V falling, so every clamp resets during a dip and on a
+  ramp. It needs no reference and is switched off with EN.
+* SS is released about 3 us after RDY, by an RC of R5 and C9, so it ramps
+  from zero after the reference has settled.
+
+Supply monitor threshold over corners
+-------------------------------------
+
+The first detector had a PMOS load with its gate on SB. Its trip points
+spread from 1.50 V (ff_hot) to 2.44 V (ss_cold) falling, because the load's
+current rises with the square of VIN as the detector's does, so a small
+change of either threshold moves the balance point a long way. The load is
+now an 8.4 MOhm rhigh resistor, whose current follows VIN linearly, and the
+detector is a 0.3u/30u NMOS that trips near 1.25 V of gate drive, where its
+current barely changes with temperature. On a slow supply ramp of the
+enable buffer alone, ENI now rises at 1.90 V to 2.05 V and falls at 1.63 V
+to 1.75 V over tt, ss_cold, ff_hot, ss_hot and ff_cold. The monitor adds
+1.3 uA to the quiescent current at tt.
+
+With the hysteresis PMOS driven from the detector node, the hysteresis fell
+to about 10 mV at ff_hot, because that node moves slowly through the PMOS
+threshold. The PMOS is now driven from the buffered LOW signal.
+
+Supply monitor at the start of a fast ramp
+------------------------------------------
+
+At the start of a 10 us supply ramp the detector node D was still near zero
+from its shutdown reset when the logic began to work, so the monitor read a
+good supply. ENI rose at 0.66 V, the start-up kicked at 0.7 V, and the
+monitor reset everything again near 1 V. The tt run stopped there with
+timestep too small at an npn13G2 of the core. C5 (about 50 fF from VIN to D)
+now lifts D with a fast ramp, and R4 holds it on a slow one.
+
+Soft-start delay
+----------------
+
+The first delay held the soft-start source off by pulling SSB to VIN, and
+opened R4 from PB with a switch during the delay. While the RC node passed
+the inverter threshold slowly, both switches conducted at once, so current
+from VIN flowed into PB and starved the bias. RDY fell, the delay restarted,
+and the amplifier's bias oscillated with a period of about 3.5 us.
+
+The second delay left R4 on PB and released the SS clamp (M29) through two
+inverters, so SS started at its full rate. The wake was clean, but the loop
+bench at no load found its operating point 11 mV (tt) and 148 mV (ff_hot)
+above regulation, with the pass gate at VIN and a loop gain below 1 at
+10 Hz. A delay twice as long gave the same result. M29's gate now sits on the
+RC node itself, so the clamp lets go over about a microsecond and SS starts
+with no slope, as it did before the delay. The delay then runs from RDY
+until RDYS falls to M29's threshold, and it adds 2.4 us (ff_hot) to 3.2 us
+(tt) to the wake.
+
+Output noise at ss_cold with the supply monitor
+-----------------------------------------------
+
+Found in the noise runs and not fixed. With the supply monitor and the
+soft-start delay, the output noise at ss_cold rose from 192 uVrms to
+254 uVrms, while tt stayed at 251 uVrms and ff_hot fell to 181 uVrms. The
+operating point of the noise bench at ss_cold is the same to the last digit
+printed (VOUT, VREF, VBG, SS, the pass gate and the start-up node). Either
+change alone gives 246 uVrms (monitor only) or 257 uVrms (delay only), and
+neither adds a path from its resistors to VOUT that a hand analysis finds.
+The largest contributors are the same bandgap core and OTA devices in both
+runs, each about 1.5 times larger at VOUT with the change, so the transfer
+from the reference to VOUT in the noise analysis has changed, not the
+sources. The cause of that was not found.
