@@ -450,3 +450,12 @@ The largest contributors are the same bandgap core and OTA devices in both
 runs, each about 1.5 times larger at VOUT with the change, so the transfer
 from the reference to VOUT in the noise analysis has changed, not the
 sources. The cause of that was not found.
+
+Schmitt stack nodes
+-------------------
+
+With the supply monitor and the filter in place, the supply step bench at tt
+and 10 mA stopped with "timestep too small" at the Schmitt trigger's stack
+node PS during the wake at 2.7 V. The stack nodes carried only junction
+capacitance. A wire load of 5 fF on each of PS, NS and SB, which a drawn
+Schmitt trigger would have, let the run finish.

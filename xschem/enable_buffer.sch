@@ -93,6 +93,16 @@ C {devices/lab_pin.sym} 900 -170 0 0 {name=p52 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1000 -200 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=p53 lab=EN}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=p54 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1100 -200 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=p900 lab=PS}
+C {devices/lab_pin.sym} 1100 -170 0 0 {name=p901 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -230 0 0 {name=p902 lab=NS}
+C {devices/lab_pin.sym} 1200 -170 0 0 {name=p903 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -230 0 0 {name=p904 lab=SB}
+C {devices/lab_pin.sym} 1300 -170 0 0 {name=p905 lab=VSS}
+T {Schmitt stack wires. Without them the stack nodes carry only junction capacitance, and a wake at 2.7 V stopped with timestep too small at PS.} 1100 -320 0 0 0.2 0.2 {}
 T {Supply monitor} 0 300 0 0 0.3 0.3 {}
 T {Holds ENI low while VIN is below about 1.9 V rising and 1.65 V falling. It runs without the reference and is switched off with EN.} 0 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M15 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
