@@ -14,7 +14,9 @@ ren ensrc en 1k
 xdut vin 0 en vout potra
 cout vout vesr 100n
 resr vesr 0 20m
-iload vout 0 dc {iload}
+* Take the load as a resistor, because a current source would drive VOUT below
+* ground before the wake.
+rload vout 0 {1.2 / max(iload, 1e-12)}
 
 .control
 set wr_vecnames

@@ -459,3 +459,14 @@ and 10 mA stopped with "timestep too small" at the Schmitt trigger's stack
 node PS during the wake at 2.7 V. The stack nodes carried only junction
 capacitance. A wire load of 5 fF on each of PS, NS and SB, which a drawn
 Schmitt trigger would have, let the run finish.
+
+Supply step and enable ramp runs that stopped
+---------------------------------------------
+
+The first supply step bench loaded VOUT with a 10 mA current source, which
+drove the output below ground before the wake, and the run at ss_cold stopped
+with "timestep too small" at VOUT. The load is now a resistor that draws the
+row's current at 1.2 V. The enable ramp at tt stopped the same way at an
+npn13G2 of the extracted core as the kick fired, with and without node
+shunts. Its steps are now at most 100 ns instead of 200 ns, which finished the
+run in about 3 minutes.
