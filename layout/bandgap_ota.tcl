@@ -213,6 +213,7 @@ pin OUT m2 [expr {$W-0.5}] [expr {$YL+0.8}] $W [expr {$YL+1.1}]
 # Slew balance capacitors C1A to C1C (INN to VSS) above the cell
 # The bottom plates abut into one Metal5 plate on VSS and the top plates join
 # on TopMetal1, which drops to the INN bus beside them.
+# A via stack from Metal m0 up to Metal m1, centred at x y
 proc stack {x y m0 m1} {
     for {set k $m0} {$k <= $m1} {incr k} {
         rect m$k [expr {$x-0.41}] [expr {$y-0.41}] [expr {$x+0.41}] [expr {$y+0.41}]

@@ -15,7 +15,7 @@ proc via {x y} {
 # A thick-oxide MOS from the kit's generator, lower-left corner of its cell at x y
 proc mos {name type x y args} {
     box $x $y $x $y
-    magic::gencell sg13g2::sg13_hv_$type $name {*}$args nf 1 \
+    magic::gencell sg13g2::sg13_hv_$type $name nf 1 {*}$args \
         viasrc 0 viadrn 0 viagate 0 doports 0
 }
 # A tap ring of diffusion, contact strip and Metal1, outer corners x1 y1 x2 y2
@@ -96,15 +96,11 @@ rect m2 24.85 6.55 $W 6.85
 # Diffusion edges: M12 1.5..6.56 x 9.98..17.98; M10 8.0..9.68 x 9.98..10.98;
 # M9 2.22..3.40 x 21.62..25.62; M11 2.22..3.90 x 28.62..29.62;
 # M8 6.62..23.68 x 21.62..33.62
-proc mosn {name type x y args} {
-    box $x $y $x $y
-    magic::gencell sg13g2::sg13_hv_$type $name {*}$args viasrc 0 viadrn 0 viagate 0 doports 0
-}
-mosn m12 nmos 1.5 9.8  w 8 l 2 nf 2 topc 1 botc 0
-mosn m10 nmos 8.0 9.8  w 1 l 1 nf 1 topc 1 botc 0
-mosn m9  pmos 1.6 21.0 w 4 l 0.5 nf 1 topc 1 botc 0
-mosn m11 pmos 1.6 28.0 w 1 l 1 nf 1 topc 0 botc 1
-mosn m8  pmos 6.0 21.0 w 12 l 8 nf 2 topc 0 botc 1
+mos m12 nmos 1.5 9.8  w 8 l 2 nf 2 topc 1 botc 0
+mos m10 nmos 8.0 9.8  w 1 l 1 topc 1 botc 0
+mos m9  pmos 1.6 21.0 w 4 l 0.5 topc 1 botc 0
+mos m11 pmos 1.6 28.0 w 1 l 1 topc 0 botc 1
+mos m8  pmos 6.0 21.0 w 12 l 8 nf 2 topc 0 botc 1
 rect nwell 1.6 21.0 24.5 35.6
 
 # Sources of M12 and M10 down to the strip (VSS)
