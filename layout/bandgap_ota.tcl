@@ -210,7 +210,7 @@ pin INP m2 0 [expr {$ginp(1)-0.15}] 0.5 [expr {$ginp(1)+0.15}]
 pin INN m2 [expr {$W-0.5}] [expr {$YM-0.25}] $W [expr {$YM+0.25}]
 pin OUT m2 [expr {$W-0.5}] [expr {$YL+0.8}] $W [expr {$YL+1.1}]
 
-# Slew balance capacitors C1A to C1C (INN to VSS) above the cell
+# Slew balance capacitors C1A and C1B (INN to VSS) above the cell
 # The bottom plates abut into one Metal5 plate on VSS and the top plates join
 # on TopMetal1, which drops to the INN bus beside them.
 # A via stack from Metal m0 up to Metal m1, centred at x y
@@ -223,23 +223,21 @@ proc stack {x y m0 m1} {
     }
 }
 set YC [expr {$H + 0.6}]
-foreach name {c1a c1b c1c} x0 {4.0 35.2 66.4} {
+foreach name {c1a c1b} x0 {4.0 35.2} {
     box $x0 $YC $x0 $YC
     magic::gencell sg13g2::cap_cmim $name w 30 l 30
 }
-rect m5 4.0 [expr {$H-0.6}] 97.6 $YC
+rect m5 4.0 [expr {$H-0.6}] 66.4 $YC
 stack 10.0 [expr {$H-0.3}] 1 5
 stack 40.0 [expr {$H-0.3}] 1 5
-stack 80.0 [expr {$H-0.3}] 1 5
 set yt [expr {$YC + 15.6}]
-rect m6 92.0 [expr {$yt-1.0}] 104.0 [expr {$yt+1.0}]
+rect m6 60.0 [expr {$yt-1.0}] 73.0 [expr {$yt+1.0}]
 rect m6 34.0 [expr {$YC+0.8}] 36.4 [expr {$YC+30.4}]
-rect m6 65.2 [expr {$YC+0.8}] 67.6 [expr {$YC+30.4}]
-rect m5 102.3 [expr {$yt-0.7}] 103.7 [expr {$yt+0.7}]
-rect via5 102.5 [expr {$yt-0.5}] 103.5 [expr {$yt+0.5}]
-stack 103.0 $yt 4 5
-rect m4 102.6 $YM 103.4 $yt
-stack 103.0 $YM 2 4
+rect m5 71.3 [expr {$yt-0.7}] 72.7 [expr {$yt+0.7}]
+rect via5 71.5 [expr {$yt-0.5}] 72.5 [expr {$yt+0.5}]
+stack 72.0 $yt 4 5
+rect m4 71.6 $YM 72.4 $yt
+stack 72.0 $YM 2 4
 
 # One flat cell, so that implants and thick oxide merge across the devices
 select top cell

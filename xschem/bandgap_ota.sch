@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 430 0 0 0 {name=p30 lab=NB}
 C {devices/lab_pin.sym} 470 30 0 0 {name=p31 lab=VSS}
 C {devices/lab_pin.sym} 470 0 0 0 {name=p32 lab=VSS}
 T {tail unit, two match the NB diode} 490 -50 0 0 0.2 0.2 {}
-T {slew balance on VP, 1.35p unit. Three units on top of the core's six keep VP from leading VN while both charge below the pair's input range at wake.} 640 -410 0 0 0.2 0.2 {}
+T {slew balance on VP, 1.35p unit. Two units on top of the core's six keep VP from leading VN while both charge below the pair's input range at wake.} 640 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=C1A model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=p33 lab=INN}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=p34 lab=VSS}
@@ -54,7 +54,3 @@ C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C1B model=cap_cmim w=30u l=30u m=1
 C {devices/lab_pin.sym} 600 -230 0 0 {name=p35 lab=INN}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=p36 lab=VSS}
 T {slew balance on VP, 1.35p unit} 640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1C model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=p37 lab=INN}
-C {devices/lab_pin.sym} 600 30 0 0 {name=p38 lab=VSS}
-T {slew balance on VP, 1.35p unit} 640 -10 0 0 0.2 0.2 {}
