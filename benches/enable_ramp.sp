@@ -15,7 +15,7 @@ set wr_singlescale
 * Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
 * while the core starts and stop the run on a singular matrix.
 option rshunt=1e12
-tran 20n 3.7m 0 100n
+tran 20n 3.7m 0 40n
 let en = v(en)
 let eni = v(xdut.xcore.eni)
 let vout = v(vout)

@@ -7,8 +7,7 @@ rsup vsrc vin 0.2
 ven ensrc 0 dc {vdd}
 ren ensrc en 1k
 xen vin 0 en eni enb enable_buffer
-xbg vin 0 eni enb tap ib1 ib2 bandgap
-xfilter vin 0 eni enb tap vref reference_filter
+xbg vin 0 eni enb vref ib1 ib2 bandgap
 
 * Output held at its nominal value, pass device off
 vout outsrc 0 dc 1.2 ac 1

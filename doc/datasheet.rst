@@ -24,16 +24,21 @@ Block diagram
           │ bandgap_startup ──kick──> VG <── bandgap_ota <── VP, VN │
           │                           │                             │
           │                           v                             │
-          │                      bandgap_core ──> VBG, tap ──> VREF 0.6 V
+          │                      bandgap_core ──> VBG, TAP 0.6 V    │
           │                           └──> bias legs IB1, IB2       │
           └─────────────────────────────────────────────────────────┘
+
+   TAP ──> reference_filter (44 MOhm, 61 pF, start buffer) ──> VREF
 
    VREF ──(-) error_amp ──VEA──> gate_buffer ──GATE──> pass_stage ──┬──> VOUT 1.2 V
    VFB  ──(+)                                                       │
      ^                                                              │
      └───────────────── 2:1 rhigh divider, feed-forward MIM ────────┘
 
-The bandgap holds VREF at 0.6 V. The error amplifier compares VREF with half
+The bandgap holds its string tap at 0.6 V, and a low-pass filter of about
+60 Hz passes it to the error amplifier as VREF, which removes most of the
+reference's noise and keeps supply steps off the output. The error amplifier
+compares VREF with half
 of the output, taken from an rhigh divider, and drives the gate of a
 common-source PMOS pass device through a PMOS source follower. The follower
 keeps the gate pole far above the loop's unity-gain frequency at full load,
@@ -90,7 +95,11 @@ Enable
 
 Wake-up
    When EN rises, the start-up kicks the bandgap into its working point, the
-   reference settles, and about 3 us after the error amplifier is biased the
+   reference settles, and a buffer charges the reference filter from the tap.
+   A timer opens the filter's bypass 10 to 20 us after the enable and then
+   turns the buffer off, which leaves the buffer's offset of about a
+   millivolt on VREF until it decays with the filter's time constant of about
+   3 ms. About 3 us after the error amplifier is biased the
    soft-start brings VOUT up from zero at a bounded rate. At
    the fast corner the supply current during wake stays under 80 mA with the
    100 nF capacitor and a 120 ohm load.
@@ -227,6 +236,16 @@ Start-up, soft-start and enable
    clamps on every internal node, a switched source and a current limit on
    the start-up kick so that it fires once at each wake and releases, and a
    soft-start ramp on the error amplifier that bounds the inrush current.
+   The kick pulls the mirror gate only as far as a replica diode allows and
+   is released on the mirror current, so the reference settles once, and a
+   supply monitor restarts the whole sequence after a supply dip.
+
+Reference filter
+   The source design feeds its error amplifier straight from the bandgap.
+   POTRA filters the reference at about 60 Hz with 44 MOhm of rhigh and
+   61 pF of MIM (about 0.05 mm2 with the start buffer and timer), which
+   brings the output noise from about 250 uVrms to under 80 uVrms and the
+   supply rejection at 100 kHz from about 15 dB to above 50 dB.
    The bandgap uses an NMOS-input OTA where the source design has a PMOS
    mirror with an opamp (Section II.B), because a PMOS-input OTA cannot reach
    the mirror's gate level at 2.7 V.

@@ -364,8 +364,8 @@ built filter (``xschem/reference_filter.py``) takes the fixes below.
      - rhigh's temperature coefficient and corners move the pole to 159 Hz at
        ff_hot, where the plan's table predicts about 76 uVrms.
      - minor
-     - 44 MOhm of rhigh (30 units), so the pole lies near 80 Hz at tt and
-       below 130 Hz at ff_hot
+     - 44 MOhm of rhigh (30 units) and 61 pF, so the pole lies near 60 Hz at
+       tt and near 100 Hz at ff_hot
      - ``output_noise`` at every corner
    * - 47
      - The current budget leaves about 3 uA for the filter's bias and the

@@ -21,9 +21,11 @@ other blocks are simulated from their schematics with estimated wire loads.
         │ bandgap_startup ──kick──> VG <── bandgap_ota <── VP, VN │
         │                           │                             │
         │                           v                             │
-        │                      bandgap_core ──> VBG, tap ──> VREF 0.6 V
+        │                      bandgap_core ──> VBG, TAP 0.6 V    │
         │                           └──> bias legs IB1, IB2       │
         └─────────────────────────────────────────────────────────┘
+
+ TAP ──> reference_filter (44 MOhm, 61 pF, start buffer) ──> VREF
 
  VREF ──(-) error_amp ──VEA──> gate_buffer ──GATE──> pass_stage ──┬──> VOUT 1.2 V
  VFB  ──(+)                                                       │    100 nF
@@ -37,6 +39,7 @@ other blocks are simulated from their schematics with estimated wire loads.
 | `bandgap_core` | xschem, generated, drawn | PMOS mirror at 4:1, Q1 (32 units) and Q2 (256 units) on a shared lift resistor, R1, M3 into R2 and Q3 (8 units), tapped string, bias legs |
 | `bandgap_ota` | xschem, drawn | five-transistor OTA, NMOS inputs, two tail units, slew balance MIM on VP |
 | `bandgap_startup` | xschem, drawn | M5 lifts node X from ENI, M4 kicks VG low down to the bound of a replica diode (M8), M12 on NB and M6 on VBG release the kick |
+| `reference_filter` | xschem, generated | 60 Hz rhigh and MIM low-pass from the tap to VREF, a start buffer that charges it at wake, a timer that hands over |
 | `error_amp` | xschem | PMOS-input folded cascode, gain resistor to a pass replica, soft-start input with a delayed release |
 | `gate_buffer` | xschem | PMOS source follower with a slew boost on its pull-up |
 | `pass_stage` | xschem | pass device, 2:1 divider, feed-forward capacitor, gate pull-up |
@@ -44,8 +47,19 @@ other blocks are simulated from their schematics with estimated wire loads.
 | `potra` | SPICE | top level `potra VIN VSS EN VOUT` (`spice/potra.spice`) |
 
 `xschem/bandgap_core.sch` is written by `xschem/bandgap_core.py`, because
-its 296 bipolar units are each an instance of their own. Edit the script and
-run it again rather than editing the schematic.
+its 296 bipolar units are each an instance of their own, and
+`xschem/reference_filter.sch` by `xschem/reference_filter.py` for its 30
+resistor and 49 capacitor units. Edit a script and run it again rather than
+editing its schematic.
+
+The reference reaches the error amplifier through a low-pass filter of about
+60 Hz, which removes most of the bandgap's noise and keeps supply steps off
+VOUT. At wake a buffer charges the filter's 61 pF from the tap through a switch
+across the 44 MOhm resistor, because the string alone would take about 40 us.
+A timer started by the enable opens the switch 10 to 20 us later and then
+turns the buffer off, so the buffer draws current only during the wake. The
+buffer's offset stays on the filter until it decays with the filter's time
+constant of about 3 ms.
 
 At wake the error amplifier follows the lower of VREF and a soft-start ramp
 (SS), a capacitor charged by a bias current. SS is held at VSS until about
