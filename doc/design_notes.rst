@@ -478,3 +478,14 @@ at most 40 ns, which finished the run at ff_hot in about 7 minutes. The
 divider's model bench stopped in its operating-point transient at tt once the
 filter was placed between the bandgap and the amplifier there. The filter is
 left out of that bench, because the divider's figures do not depend on it.
+
+Tap spike after the filter
+--------------------------
+
+Once the error amplifier's 200 um2 input gate moved from the string tap to the
+filtered VREF, the tap carried only the start buffer's input, and the enable
+edge's charge reached it through the string's 0.65 MOhm with little
+capacitance to absorb it. The tap then peaked at 0.73 V at ff_hot about 0.1 us
+after the edge, before VBG had risen. A 1 pF MIM load on the tap, in the
+filter cell, takes the place of the gate's capacitance and brings the peak to
+0.60 V (tt and ss_cold) and 0.62 V (ff_hot).
