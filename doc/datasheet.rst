@@ -186,7 +186,8 @@ is
 
    V_{OUT} = \frac{V_{REF} + V_{OS} + (V_{EA} - V_{BAL}) / A}{\beta}
 
-where VREF comes from the bandgap bench, VOS, VBAL and A from the error
+where VREF comes from the bandgap bench, taken at the reference filter's
+output, VOS, VBAL and A from the error
 amplifier bench (with the gate buffer and pass gate as its load), VEA from the
 pass device's gate level for the load and the buffer's level, and beta from
 the divider bench. The output noise density is the sum in power of the

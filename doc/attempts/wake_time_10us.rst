@@ -39,3 +39,15 @@ copy of commit 317b30c with VBG brought out to the error amplifier: wake
 with a spike again, and the exponential tail slowed the wake. The design stays
 at attempt 1, and the row stays missed at ss_cold with 12.1 us on the extracted
 core.
+
+After the reference rework
+--------------------------
+
+No fourth attempt at the soft-start's rate was made. The reference rework
+that gave the clean starts moved the row further away. The bounded kick lets
+the reference settle within 1% about 8 us after the enable at ss_cold, and the
+soft-start now waits about 3 us after the amplifier's bias is ready, so that it
+always ramps from zero after the reference. The wake therefore takes
+RESULT_WAKE. A soft-start of any rate cannot meet 10 us at ss_cold while the
+reference alone needs about 8 us, so a further attempt must first make the
+bounded start faster at ss_cold.

@@ -209,8 +209,9 @@ one sign-off run, which the table names.
 `potra/model.py` explains the output voltage and the output noise from the
 blocks. Its parameters come from four block benches (`benches/model_*.sp`)
 that the model bench simulates at each corner, each block loaded by its next
-stage: the bandgap with the error amplifier and gate buffer on VREF and its
-bias legs, the error amplifier with the gate buffer and the pass gate as its
+stage: the bandgap and its reference filter with the error amplifier and
+gate buffer on VREF and its bias legs, so VREF and its noise are taken at the
+filter's output, the error amplifier with the gate buffer and the pass gate as its
 load, the divider with the amplifier's input on its tap, and the pass device
 into the output network. The output at a load is
 
