@@ -3,7 +3,10 @@ POTRA enable rising at 1 V/ms into 120 ohm
 .include spice/potra.spice
 .include benches/board.inc
 
-ven ensrc 0 pwl(0 0 {vdd*1m} {vdd})
+* Start EN at 0.8 V, under the Schmitt trigger's falling threshold at every
+* corner, and run 0.1 ms past the end of the ramp.
+.csparam tstop={(vdd - 0.8) * 1m + 0.1m}
+ven ensrc 0 pwl(0 0.8 {(vdd - 0.8) * 1m} {vdd})
 ren ensrc en 1k
 xdut vin 0 en vout potra
 rload vout 0 120
@@ -11,11 +14,10 @@ rload vout 0 120
 .control
 set wr_vecnames
 set wr_singlescale
-* Run past the end of the slowest ramp (3.6 V), because tran takes no expressions
 * Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
 * while the core starts and stop the run on a singular matrix.
 option rshunt=1e12
-tran 20n 3.7m 0 40n
+tran 20n $&tstop 0 40n
 let en = v(en)
 let eni = v(xdut.xcore.eni)
 let vout = v(vout)

@@ -473,8 +473,10 @@ drove the output below ground before the wake, and the run at ss_cold stopped
 with "timestep too small" at VOUT. The load is now a resistor that draws the
 row's current at 1.2 V. The enable ramp at tt stopped the same way at an
 npn13G2 of the extracted core as the kick fired, with and without node
-shunts, and at 100 ns steps it stopped at ff_hot instead. Its steps are now
-at most 40 ns, which finished the run at ff_hot in about 7 minutes. The
+shunts, and at 100 ns steps it stopped at ff_hot instead, also with a gmin
+of 1e-10 S. Its steps are now at most 40 ns, which finished the run at every
+corner. EN now starts at 0.8 V, under the Schmitt trigger's falling threshold
+at every corner, so that the run is about a fifth shorter. The
 divider's model bench stopped in its operating-point transient at tt once the
 filter was placed between the bandgap and the amplifier there. The filter is
 left out of that bench, because the divider's figures do not depend on it.
