@@ -491,3 +491,16 @@ capacitance to absorb it. The tap then peaked at 0.73 V at ff_hot about 0.1 us
 after the edge, before VBG had risen. A 1 pF MIM load on the tap, in the
 filter cell, takes the place of the gate's capacitance and brings the peak to
 0.60 V (tt and ss_cold) and 0.62 V (ff_hot).
+
+Supply step through the reference
+---------------------------------
+
+A supply step of 0.9 V in 1 us moved VOUT by +325 mV and -142 mV at ss_cold.
+The step entered at the reference. At tt VBG moved by only 28 mV, but the
+string tap jumped by 158 mV, because the error amplifier's input devices had
+their wells on VIN and coupled the step into the tap's 0.65 MOhm, and the
+loop passed the tap to VOUT at twice its size. The amplifier's bias and the
+gate buffer followed VIN without a visible error. The reference filter now
+holds the amplifier's input on 61 pF, and the input wells sit on their tail,
+so the same step moves VOUT by at most 2.4 mV up and 4.5 mV down at 10 mA
+(ss_cold), which is what the loop itself lets through.
