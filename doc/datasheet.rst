@@ -96,8 +96,8 @@ Enable
 Wake-up
    When EN rises, the start-up kicks the bandgap into its working point, the
    reference settles, and a buffer charges the reference filter from the tap.
-   A timer opens the filter's bypass 10 to 20 us after the enable and then
-   turns the buffer off, which leaves the buffer's offset of about a
+   A timer opens the filter's bypass 10 to 19 us after the enable and turns
+   the buffer off about 35 us after it, which leaves the buffer's offset of about a
    millivolt on VREF until it decays with the filter's time constant of about
    3 ms. About 3 us after the error amplifier is biased the
    soft-start brings VOUT up from zero at a bounded rate. At

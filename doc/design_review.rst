@@ -321,7 +321,8 @@ built filter (``xschem/reference_filter.py``) takes the fixes below.
        milliseconds, so every wake fails.
      - serious
      - The timer is charged by a 0.3u/100u PMOS into 4 pF, which ends the
-       bypass 14 us (tt) to 30 us (ss_cold) after the enable
+       bypass 10 us (ff_hot) to 19 us (ss_cold) after the enable and turns the
+       buffer off 33 to 38 us after it
      - ``wake_time`` and ``regulation`` at every corner
    * - 41
      - With EN tied to VIN nothing resets the timer on a slow supply ramp or a
@@ -351,7 +352,7 @@ built filter (``xschem/reference_filter.py``) takes the fixes below.
        -3.4 mV.
      - moderate
      - The timer is read at two thresholds. The switch opens at the lower
-       one, and the buffer stops at the higher one, several microseconds later
+       one, and the buffer stops at the higher one, about 20 us later
      - ``regulation`` and the dc rows
    * - 45
      - A buffer with 28 uS of transconductance settles VREF to 2% only after

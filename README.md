@@ -56,8 +56,8 @@ The reference reaches the error amplifier through a low-pass filter of about
 60 Hz, which removes most of the bandgap's noise and keeps supply steps off
 VOUT. At wake a buffer charges the filter's 61 pF from the tap through a switch
 across the 44 MOhm resistor, because the string alone would take about 40 us.
-A timer started by the enable opens the switch 10 to 20 us later and then
-turns the buffer off, so the buffer draws current only during the wake. The
+A timer started by the enable opens the switch 10 to 19 us later and turns
+the buffer off about 35 us after the enable, so the buffer draws current only during the wake. The
 buffer's offset stays on the filter until it decays with the filter's time
 constant of about 3 ms.
 
@@ -82,68 +82,82 @@ an enable edge does.
 ## Results
 
 The figures come from `.ci/run` (`make test`) on a clean clone of commit
-1f0853f, which ran `signoff run` on `signoff/potra.toml` and on the three
-configurations of the drawn cells. In every row of `signoff/potra.toml` the
-bandgap core, its OTA and its start-up are simulated from their extracted
-layouts, and the other four blocks from their schematics (the sign-off calls
-such a figure "met on the schematic" because not every block is drawn). The
-typical corner is tt at 3.3 V and 27 C. The worst column is the worst of tt,
-ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 85 C) over the row's conditions. A
-mismatch row gives the mean less or plus three sigma of 30 samples.
+CI_COMMIT with an empty HOME, which ran `signoff run` on `signoff/potra.toml`
+and on the three configurations of the drawn cells. In every row of
+`signoff/potra.toml` the bandgap core, its OTA and its start-up are simulated
+from their extracted layouts, and the other five blocks from their schematics
+(the sign-off calls such a figure "met on the schematic" because not every
+block is drawn). The typical corner is tt at 3.3 V and 27 C. The worst column
+is the worst of tt, ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 85 C) over the
+row's conditions. A mismatch row gives the mean less or plus three sigma of 30
+samples.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| regulation_typical | 1.14 V to 1.26 V | 1.190 V | | met |
-| regulation | 1.14 V to 1.26 V | 1.190 V | 1.187 V (ss_cold) | met |
-| vout_low | at least 1.14 V | 1.187 V | 1.187 V (tt, -40 C, 2.7 V) | met |
-| vout_high | at most 1.26 V | 1.217 V | 1.219 V (ff_hot, 85 C, 2.7 V) | met |
-| vout_low_mismatch | at least 1.14 V | 1.171 V | 1.169 V (ss_cold, 2.7 V) | met |
-| vout_high_mismatch | at most 1.26 V | 1.234 V | 1.244 V (ff_hot, 2.7 V) | met |
-| wake_time | at most 50 us | 6.2 us | 12.1 us (ss_cold) | met |
-| wake_time_mismatch | at most 50 us | 6.2 us | 6.2 us (tt, sample 2) | met |
-| start_ramp | 1.14 V to 1.26 V | 1.190 V | 1.187 V (ss_cold) | met |
-| undershoot | at most 60 mV | 22 mV | 34 mV (ff_hot) | met |
-| phase_margin | at least 45 deg | 75 deg (10 mA) | 66 deg (ss_cold, 10 mA) | met |
-| bandgap_phase_margin | at least 45 deg | 69 deg | 67 deg (ss_cold) | met |
-| psrr_1k | at least 40 dB | 53 dB | 49 dB (ss_cold) | met |
-| quiescent_current | at most 80 uA | 72.1 uA | | met |
+| regulation_typical | 1.14 V to 1.26 V | 1.188 V | | met |
+| regulation | 1.14 V to 1.26 V | 1.188 V | 1.186 V (ss_cold) | met |
+| vout_low | at least 1.14 V | 1.182 V | 1.181 V (ss_cold, -40 C, 2.7 V) | met |
+| vout_high | at most 1.26 V | 1.213 V | 1.216 V (ff_hot, 85 C, 2.7 V) | met |
+| vout_low_mismatch | at least 1.14 V | 1.169 V | 1.164 V (ss_cold, 2.7 V) | met |
+| vout_high_mismatch | at most 1.26 V | 1.228 V | 1.239 V (ff_hot, 2.7 V) | met |
+| wake_time | at most 50 us | 10.0 us | 15.7 us (ss_cold) | met |
+| wake_time_mismatch | at most 50 us | 10.0 us | 10.3 us (tt, sample 1) | met |
+| start_ramp | 1.14 V to 1.26 V | 1.189 V | 1.187 V (ss_cold) | met |
+| undershoot | at most 60 mV | 22 mV | 25 mV (ff_hot) | met |
+| phase_margin | at least 45 deg | 70 deg (10 mA) | 58 deg (ss_cold, 10 mA) | met |
+| bandgap_phase_margin | at least 45 deg | 67 deg | 67 deg (tt) | met |
+| psrr_1k | at least 40 dB | 60 dB | 54 dB (ss_cold) | met |
+| quiescent_current | at most 80 uA | 72.9 uA | | met |
 | shutdown_current | at most 1 uA (ff_hot) | | 0.032 uA | met |
-| model_agreement | at most 5 mV | 0.90 mV | 0.90 mV (tt) | met |
-| wake_time_10us (stretch) | at most 10 us | 6.2 us | 12.1 us (ss_cold) | missed, three attempts |
-| output_noise (stretch) | at most 80 uV | 250 uV | 250 uV (tt) | missed, three attempts |
-| wake_peak | at most 1.26 V | 1.192 V | 1.218 V (ff_hot) | met |
-| rewake_peak | at most 1.26 V | 1.211 V | 1.231 V (ff_hot) | met |
-| kick_release | -100 mV to 100 mV | 36 mV | 36 mV (tt) | met |
+| model_agreement | at most 5 mV | 0.94 mV | 0.94 mV (tt) | met |
+| wake_time_10us (stretch) | at most 10 us | 10.0 us | 15.7 us (ss_cold) | missed, three attempts |
+| output_noise (stretch) | at most 80 uV | 62 uV | 71 uV (ff_hot) | met |
+| wake_peak | at most 1.26 V | 1.191 V | 1.197 V (ff_hot) | met |
+| rewake_peak | at most 1.26 V | 1.212 V | 1.221 V (ff_hot) | met |
+| kick_release | -100 mV to 100 mV | 11 mV | 11 mV (tt) | met |
 | enable_ramp | no restart | 0 | 0 | met |
-| kick_dip | at least -300 mV | -114 mV | -121 mV (ff_hot) | met |
-| wake_inrush | at most 80 mA | 37 mA | 73 mA (ff_hot) | met |
-| model_regulation | 1.14 V to 1.26 V | 1.191 V | 1.188 V (ss_cold) | met |
+| kick_dip | at least -300 mV | -114 mV | -128 mV (ff_hot) | met |
+| wake_inrush | at most 80 mA | 40 mA | 73 mA (ff_hot) | met |
+| vref_peak | at most 0.66 V | 0.604 V | 0.625 V (ff_hot) | met |
+| kick_count | exactly 1 | 1 | 1 | met |
+| supply_ramp_peak | at most 1.26 V | 1.212 V | 1.220 V (ff_hot, 1 ms) | met |
+| supply_ramp_end | 1.14 V to 1.26 V | 1.210 V | 1.219 V (ff_hot, 1 ms) | met |
+| supply_dip_peak | at most 1.26 V | 1.191 V | 1.197 V (ff_hot) | met |
+| supply_dip_end | 1.14 V to 1.26 V | 1.188 V | 1.186 V (ss_cold) | met |
+| line_step_high | at most 1.26 V | 1.211 V (0 mA) | 1.220 V (ff_hot, 0 mA) | met |
+| line_step_low | at least 1.14 V | 1.186 V (10 mA) | 1.182 V (ss_cold, 10 mA) | met |
+| psrr_10k | at least 30 dB | 60 dB | 54 dB (ss_cold) | met |
+| psrr_100k | at least 30 dB | 57 dB | 51 dB (ss_cold) | met |
+| model_regulation | 1.14 V to 1.26 V | 1.189 V | 1.186 V (ss_cold) | met |
 
-The last seven rows are the project's own, the first six from the design
-review and the last on the model's own output. The drawn
-cells' own configurations judge one row each, with that cell extracted and
-the others from their schematics, and each also passes the kit's DRC and LVS:
+The rows from wake_peak on are the project's own: the first six and the
+start and supply rows come from the design review, the two PSRR rows from the
+reference filter's aim, and the last is the model's own output. On a 0.9 V
+supply step in 1 us the output moves by at most 2.4 mV up and 4.5 mV down
+(ss_cold, 10 mA). The drawn cells' own configurations judge one row each,
+with that cell extracted and the others from their schematics, and each also
+passes the kit's DRC and LVS:
 
 | Configuration | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|---|
-| `bandgap_core` | vref, -40 C to 85 C at 5 mA | 0.585 V to 0.615 V | 0.601 V | 0.604 V (ss_cold, 85 C) | met |
-| `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 68 deg | 59 deg (ff_hot) | met |
-| `bandgap_startup` | reference_wake | at most 10 us | 3.0 us | 3.6 us (ff_hot) | met |
+| `bandgap_core` | vref, -40 C to 85 C at 5 mA | 0.585 V to 0.615 V | CORE_TT | CORE_WORST | met |
+| `bandgap_ota` | bandgap_phase_margin | at least 45 deg | OTA_TT | OTA_WORST | met |
+| `bandgap_startup` | reference_wake | at most 10 us | START_TT | START_WORST | met |
 
 The three planted faults are caught in the same run: the start-up lift's
 gate tied to VIN fails `wake_time`, the divider's tap moved up by one unit
-moves the model's output to 0.95 V to 0.96 V and fails `model_regulation`,
-and a dropped via under one Q1 unit fails the core's LVS. The output's sigma
-under mismatch is 5.8 mV at ff_hot in 300 samples on the schematic of commit
-19b482e, and its split by device group is in `doc/mismatch.rst`. Every item
-that is not met or not built yet is listed in `signoff/pending`, which
-`make signoff` prints first.
+moves the model's output to about 0.95 V and fails `model_regulation`, and a
+dropped via under one Q1 unit fails the core's LVS. The output's sigma under
+mismatch is 5.8 mV at ff_hot in 300 samples on the schematic of commit
+19b482e, before the reference filter, and its split by device group is in
+`doc/mismatch.rst`. Every item that is not met or not built yet is listed in
+`signoff/pending`, which `make signoff` prints first.
 
 ![Wake-up at tt into 120 ohm](doc/wake_tt.png)
 
 `doc/wake_tt.png` is written by `potra/plot.py` from the typical wake-up run
-of the CI run of commit 8247c9c, whose circuits and wake bench are those of
-1f0853f, and shows the first 15 us.
+that `make wake` made in the CI run of commit CI_COMMIT, and shows the first
+15 us. Its VREF trace is the string tap, before the filter.
 
 ## Layout
 
