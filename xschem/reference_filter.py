@@ -72,7 +72,7 @@ def build():
 
     # Handover timer
     sheet.mos("pmos", "M10", 0, -100, "0.3u", "100u", "TIMER", "VSS", "ENI", "VIN",
-              "timer current, about 0.2 uA")
+              "timer current, about 0.3 uA")
     sheet.mos("nmos", "M11", 300, -100, "1u", "0.45u", "TIMER", "ENB", "VSS", "VSS",
               "timer reset in shutdown")
     for index in range(3):
