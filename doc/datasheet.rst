@@ -4,7 +4,7 @@ POTRA datasheet
 POTRA is a 1.2 V low-dropout regulator for the core domain of a
 microcontroller, built as hard IP on IHP SG13G2. It takes a 2.7 V to 3.6 V
 supply and delivers up to 10 mA. When EN is low it draws well under 1 uA, and
-when EN rises it is in regulation within about 12 us at every corner. Its bandgap
+when EN rises it is in regulation within about 16 us at every corner. Its bandgap
 reference and the reference's three-transistor start-up are part of the IP,
 so you need no external reference, bias or power-on-reset to use it.
 
@@ -187,8 +187,7 @@ is
    V_{OUT} = \frac{V_{REF} + V_{OS} + (V_{EA} - V_{BAL}) / A}{\beta}
 
 where VREF comes from the bandgap bench, taken at the reference filter's
-output, VOS, VBAL and A from the error
-amplifier bench (with the gate buffer and pass gate as its load), VEA from the
+output, VOS, VBAL and A from the error amplifier bench (with the gate buffer and pass gate as its load), VEA from the
 pass device's gate level for the load and the buffer's level, and beta from
 the divider bench. The output noise density is the sum in power of the
 reference's, the amplifier's (input-referred) and the divider tap's densities,

@@ -1,4 +1,4 @@
-.. Written by potra/model_noise.py (the model bench of the .ci/run sign-off run of commit 1f0853f).
+.. Written by potra/model_noise.py (the .ci/run sign-off run of commit 4a9160d).
 
 .. list-table::
    :header-rows: 1
@@ -10,20 +10,20 @@
      - Model total (uVrms)
      - Circuit (uVrms)
    * - tt
-     - 239
-     - 25
+     - 43
+     - 26
      - 27
-     - 242
-     - 250
+     - 57
+     - 62
    * - ss_cold
-     - 241
-     - 22
+     - 36
+     - 23
      - 29
-     - 244
-     - 192
+     - 52
+     - 51
    * - ff_hot
-     - 219
-     - 27
+     - 53
+     - 29
      - 24
-     - 222
-     - 234
+     - 65
+     - 71

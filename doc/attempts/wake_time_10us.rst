@@ -48,6 +48,7 @@ that gave the clean starts moved the row further away. The bounded kick lets
 the reference settle within 1% about 8 us after the enable at ss_cold, and the
 soft-start now waits about 3 us after the amplifier's bias is ready, so that it
 always ramps from zero after the reference. The wake therefore takes
-RESULT_WAKE. A soft-start of any rate cannot meet 10 us at ss_cold while the
+10.0 us at tt, 15.7 us at ss_cold and 6.6 us at ff_hot in the
+.ci/run sign-off run of commit 4a9160d. A soft-start of any rate cannot meet 10 us at ss_cold while the
 reference alone needs about 8 us, so a further attempt must first make the
 bounded start faster at ss_cold.

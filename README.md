@@ -2,7 +2,7 @@
 
 POTRA is a 1.2 V, 10 mA low-dropout regulator for the core domain of a
 microcontroller, on IHP SG13G2. It runs from a 2.7 V to 3.6 V supply, leaks
-under 1 uA when disabled and is in regulation within about 15 us after its
+under 1 uA when disabled and is in regulation within about 16 us after its
 enable rises. Its bandgap reference and the reference's three-transistor
 start-up are part of the IP, so the wake-up you see in simulation is the whole
 circuit's, with no ideal source anywhere inside it.
@@ -82,7 +82,7 @@ an enable edge does.
 ## Results
 
 The figures come from `.ci/run` (`make test`) on a clean clone of commit
-CI_COMMIT with an empty HOME, which ran `signoff run` on `signoff/potra.toml`
+4a9160d with an empty HOME, which ran `signoff run` on `signoff/potra.toml`
 and on the three configurations of the drawn cells. In every row of
 `signoff/potra.toml` the bandgap core, its OTA and its start-up are simulated
 from their extracted layouts, and the other five blocks from their schematics
@@ -140,9 +140,9 @@ passes the kit's DRC and LVS:
 
 | Configuration | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|---|
-| `bandgap_core` | vref, -40 C to 85 C at 5 mA | 0.585 V to 0.615 V | CORE_TT | CORE_WORST | met |
-| `bandgap_ota` | bandgap_phase_margin | at least 45 deg | OTA_TT | OTA_WORST | met |
-| `bandgap_startup` | reference_wake | at most 10 us | START_TT | START_WORST | met |
+| `bandgap_core` | vref, -40 C to 85 C at 5 mA | 0.585 V to 0.615 V | 0.601 V | 0.604 V (ss_cold, 85 C) | met |
+| `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 73 deg | 69 deg (ff_hot) | met |
+| `bandgap_startup` | reference_wake | at most 10 us | 4.1 us | 6.9 us (ss_cold) | met |
 
 The three planted faults are caught in the same run: the start-up lift's
 gate tied to VIN fails `wake_time`, the divider's tap moved up by one unit
@@ -156,7 +156,7 @@ mismatch is 5.8 mV at ff_hot in 300 samples on the schematic of commit
 ![Wake-up at tt into 120 ohm](doc/wake_tt.png)
 
 `doc/wake_tt.png` is written by `potra/plot.py` from the typical wake-up run
-that `make wake` made in the CI run of commit CI_COMMIT, and shows the first
+that `make wake` made in the CI run of commit 4a9160d, and shows the first
 15 us. Its VREF trace is the string tap, before the filter.
 
 ## Layout
@@ -206,7 +206,8 @@ measurement and rule tests, the own layout rules, and then `signoff run` on
 
     make test
 
-`.ci/run` installs what the tests need and calls `make test`.
+`.ci/run` installs what the tests need, runs `make wake` as a new user would
+and then calls `make test`.
 
 Draw the datasheet's plots and its table of characteristics from the last
 `make signoff` run:
