@@ -43,12 +43,39 @@ core.
 After the reference rework
 --------------------------
 
-No fourth attempt at the soft-start's rate was made. The reference rework
-that gave the clean starts moved the row further away. The bounded kick lets
-the reference settle within 1% about 8 us after the enable at ss_cold, and the
-soft-start now waits about 3 us after the amplifier's bias is ready, so that it
-always ramps from zero after the reference. The wake therefore takes
-10.0 us at tt, 15.7 us at ss_cold and 6.6 us at ff_hot in the
-.ci/run sign-off run of commit 4a9160d. A soft-start of any rate cannot meet 10 us at ss_cold while the
-reference alone needs about 8 us, so a further attempt must first make the
-bounded start faster at ss_cold.
+The reference rework that gave the clean starts moved the row further away.
+The bounded kick settles the reference more slowly at ss_cold, and the
+soft-start now waits for a delay of rhigh and MIM after the amplifier's bias
+is ready, so that it always ramps from zero after the reference. The wake
+takes 10.0 us at tt, 15.7 us at ss_cold and 6.6 us at ff_hot in the .ci/run
+sign-off run of commit 4a9160d.
+
+Attempt 4
+---------
+
+Two variants of the soft-start were run on a scratch copy of commit ae0371b
+with ``signoff sim signoff/potra.toml wake --corner tt,ss_cold,ff_hot
+--samples 0``, extracted core, and neither was taken into the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Wake, tt / ss_cold / ff_hot (us)
+     - Inrush, tt / ss_cold / ff_hot (mA)
+   * - Delay resistor R5 at a quarter (325 um), source M28 at twice its width
+       (2u/1u)
+     - 5.23 / 8.61 / 4.38
+     - 70.2 / 37.3 / 133.4
+   * - Delay resistor R5 at a quarter, source unchanged
+     - 6.94 / 12.10 / 4.68
+     - 40.2 / 23.8 / 76.8
+
+The first variant wakes within 10 us at every corner, so the reference itself
+does not stop a 10 us wake at ss_cold, but its inrush at ff_hot is 133 mA
+against the 80 mA of wake_inrush, because the soft-start current still follows PTAT
+bias over rhigh and is about 3.6 times larger at ff_hot than at ss_cold. The
+second keeps the inrush under 80 mA and misses the row at ss_cold with
+12.1 us. A rate that meets both needs a soft-start current that does not
+follow PTAT bias, or the current limit of the protection plan, which would
+bound the inrush at ff_hot.
