@@ -57,9 +57,9 @@ The reference reaches the error amplifier through a low-pass filter of about
 VOUT. At wake a buffer charges the filter's 61 pF from the tap through a switch
 across the 44 MOhm resistor, because the string alone would take about 40 us.
 A timer started by the enable opens the switch 10 to 19 us later and turns
-the buffer off about 35 us after the enable, so the buffer draws current only during the wake. The
-buffer's offset stays on the filter until it decays with the filter's time
-constant of about 3 ms.
+the buffer off about 35 us after the enable, so the buffer draws current only
+during the wake. The buffer's offset stays on the filter until it decays with
+the filter's time constant of about 3 ms.
 
 At wake the error amplifier follows the lower of VREF and a soft-start ramp
 (SS), a capacitor charged by a bias current. SS is held at VSS until about
