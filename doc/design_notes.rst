@@ -318,7 +318,7 @@ full in the attempts at the output noise row.
 * The operating point of the whole regulator, found by a transient from zero,
   still stops with timestep too small in about one run in six, and a 20 ns
   step moved the stops to other points without removing them. This is not
-  fixed, and it is why the filter is not in the design.
+  fixed, and it is why that filter is not in the design.
 * A plain 29 pF capacitor on the string tap, the third attempt, lowered the
   noise only to 107 uVrms and slowed VREF so much that the output was still at
   1.128 V at the end of the wake run. It was removed.
@@ -454,7 +454,10 @@ neither adds a path from its resistors to VOUT that a hand analysis finds.
 The largest contributors are the same bandgap core and OTA devices in both
 runs, each about 1.5 times larger at VOUT with the change, so the transfer
 from the reference to VOUT in the noise analysis has changed, not the
-sources. The cause of that was not found.
+sources. The cause of that was not found. With the reference filter in
+place the output noise at ss_cold is 51 uVrms in the .ci/run sign-off run of
+commit 4a9160d, so the difference no longer decides the row, but its cause is
+still not known.
 
 Schmitt stack nodes
 -------------------
