@@ -1,7 +1,7 @@
 # POTRA build and checks
 
 PYTHON ?= python3
-CELLS := enable_buffer bandgap_core bandgap_ota bandgap_startup reference_filter error_amp gate_buffer pass_stage
+CELLS := enable_buffer bandgap_core bandgap_ota bandgap_startup reference_filter trim_rearm error_amp gate_buffer pass_stage
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem-home)
@@ -10,7 +10,7 @@ JOBS ?= 8
 LAYOUTS := bandgap_core bandgap_ota bandgap_startup
 DRAWN_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 
-.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot model-mismatch model-noise datasheet clean
+.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot model-mismatch model-noise trim-mismatch datasheet clean
 
 all: netlists
 
@@ -110,6 +110,19 @@ model-mismatch: netlists layout
 	signoff sim $(CONFIG) dc --corner tt --at vdd=3.3 --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/model_mismatch/dc
 	$(PYTHON) -m potra.model_mismatch build/model_mismatch/model/spec/model build/model_mismatch/dc/spec/dc doc \
 	  "make model-mismatch on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+
+# Trim 30 samples at each corner and record the trimmed output
+TRIM_SAMPLES ?= 30
+trim-mismatch: netlists layout
+	rm -rf build/trim_mismatch
+	@status=0; for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) trim_search --corner $$corner --samples $(TRIM_SAMPLES) -j $(JOBS) \
+	    --out build/trim_mismatch/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m potra.trim_record build/trim_mismatch doc/trim.rst \
+	  "make trim-mismatch on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')" \
+	  || status=1; \
+	exit $$status
 
 # Split the output noise by source at every corner
 model-noise: netlists layout

@@ -20,6 +20,14 @@ MIN_WAKE_OUTPUT = 0.5
 KICK_LEVEL = 0.5
 # Window before a supply step whose mean output is the reference level.
 STEP_WINDOW = 1e-6
+# Trim: code 16 at every start, about 2 mV a code at VOUT from the fine string
+TRIM_CODES = 32
+TRIM_PRESET = 16
+TRIM_STEP_MV = 2.0
+# The output has taken a code once it stays within half a step of its final level.
+TRIM_BAND = 1e-3
+# Window before the write whose mean is the old level
+TRIM_BEFORE = 2e-6
 # ngspice prints a sweep end such as 1e5 with ten digits, so allow that much slack.
 EDGE_SLACK = 1e-6
 INCREASING_SCALES = ("time", "frequency")
@@ -130,13 +138,14 @@ def window_mean(time, signal, start):
     return np.trapezoid(window_signal, window_time) / (time[-1] - start)
 
 
-def settle_time(time, signal, edge):
+def settle_time(time, signal, edge, band=None):
     final = final_mean(time, signal)
     if edge >= time[-1] - FINAL_WINDOW:
-        raise MeasureError("EN edge falls inside the final averaging window")
-    if final == 0:
-        raise MeasureError("final value is zero, so the settling band is empty")
-    band = SETTLE_BAND * abs(final)
+        raise MeasureError("edge falls inside the final averaging window")
+    if band is None:
+        if final == 0:
+            raise MeasureError("final value is zero, so the settling band is empty")
+        band = SETTLE_BAND * abs(final)
 
     # Find the last sample outside the band
     after = np.flatnonzero(time >= edge)
@@ -284,6 +293,62 @@ def supply_current(time, isup):
 
 # Small-signal figures
 
+# Trim write
+
+def trim_write(time, clk, we):
+    """The clock edge that loads the code: the second rising edge with the write strobe high."""
+    edges = rising_edges(time, clk, "clk")
+    strobe = np.interp(edges, time, we) > logic_level(we, "we")
+    if np.count_nonzero(strobe) < 2:
+        raise MeasureError(f"{np.count_nonzero(strobe)} clock edges with the write strobe high, two needed")
+    return edges[strobe][1]
+
+
+def trim_code(code):
+    value = float(np.median(code))
+    if np.ptp(code) > 0 or value != round(value) or not 0 <= value < TRIM_CODES:
+        raise MeasureError(f"code column is not one whole code from 0 to {TRIM_CODES - 1}")
+    return int(value)
+
+
+def trim_before(time, clk, we, vout):
+    write = trim_write(time, clk, we)
+    before = (time >= write - TRIM_BEFORE) & (time < write)
+    if np.count_nonzero(before) < MIN_WINDOW_SAMPLES:
+        raise MeasureError("too few points before the write")
+    return write, float(vout[before].mean())
+
+
+def trim_move(time, clk, we, vout):
+    _, before = trim_before(time, clk, we, vout)
+    return (final_mean(time, vout) - before) * 1e3
+
+
+def trim_settle(time, clk, we, vout):
+    return settle_time(time, vout, trim_write(time, clk, we), TRIM_BAND) * 1e6
+
+
+def trim_step_fraction(time, clk, we, vout, code):
+    steps = trim_code(code) - TRIM_PRESET
+    if steps == 0:
+        raise MeasureError(f"code {TRIM_PRESET} is the preset, so there is no step to compare")
+    return trim_move(time, clk, we, vout) / (steps * TRIM_STEP_MV)
+
+
+def trim_glitch(time, clk, we, vout):
+    """Largest excursion after the write outside the span from the old level to the new."""
+    write, before = trim_before(time, clk, we, vout)
+    final = final_mean(time, vout)
+    after = vout[time >= write]
+    return max(after.max() - max(before, final), min(before, final) - after.min(), 0.0) * 1e3
+
+
+def code_read(time, vout, *bits):
+    """The code the register reads back at the end of the run."""
+    level = 0.5 * final_mean(time, vout)
+    return sum(1 << index for index, bit in enumerate(bits) if final_mean(time, bit) > level)
+
+
 def log_interpolate(frequency, values, target):
     low = frequency[0] * (1 - EDGE_SLACK)
     high = frequency[-1] * (1 + EDGE_SLACK)
@@ -389,6 +454,7 @@ LOOP = (
     ("phase_margin_deg", phase_margin, PROBE),
 )
 
+TRIM_WRITE = ("time", "clk", "we")
 RESPONSE = ("frequency", "vout_re", "vout_im", "vin_re", "vin_im")
 
 BENCHES = {
@@ -449,6 +515,14 @@ BENCHES = {
     ),
     "noise": (
         ("noise_uvrms", noise_rms, ("frequency", "onoise")),
+    ),
+    "trim": (
+        ("settle_us", trim_settle, TRIM_WRITE + ("vout",)),
+        ("move_mv", trim_move, TRIM_WRITE + ("vout",)),
+        ("step_fraction", trim_step_fraction, TRIM_WRITE + ("vout", "code")),
+        ("glitch_mv", trim_glitch, TRIM_WRITE + ("vout",)),
+        ("code_written", trim_code, ("code",)),
+        ("code_read", code_read, ("time", "vout", "rdata0", "rdata1", "rdata2", "rdata3", "rdata4")),
     ),
     "dc": (
         ("vout_low", lowest, ("vout",)),

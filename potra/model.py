@@ -13,6 +13,11 @@ from potra.measure import MeasureError, complex_column, columns, read_table
 FULL_LOAD = 10e-3
 NOISE_BAND = (10.0, 100e3)
 TEMPERATURES = (("cold", -40.0), ("room", 27.0), ("hot", 85.0))
+# Trim: 32 codes from the fine string, code 16 at every start, trimmed at 5 mA to 1.200 V
+TRIM_CODES = 32
+TRIM_PRESET = 16
+TRIM_LOAD = 5e-3
+TRIM_TARGET = 1.200
 # Fewer sweep points than this inside the output range gives no gain fit.
 MIN_FIT_POINTS = 3
 
@@ -41,6 +46,7 @@ class Blocks:
     vref: float
     vref_temperature: dict
     vref_noise: Spectrum
+    fine: np.ndarray
     # Error amplifier with the gate buffer
     vref_in: float
     vfb_sweep: np.ndarray
@@ -134,6 +140,31 @@ def model_output(blocks, load=FULL_LOAD):
                           balance_level(blocks), gain(blocks), blocks.ratio)
 
 
+# Trim
+
+def vref_at_code(blocks, code):
+    """VREF(k) = VREF(16) + FS(k) - FS(16): the tree adds no drop, as it carries no current."""
+    if not 0 <= code < TRIM_CODES:
+        raise MeasureError(f"code {code} outside 0 to {TRIM_CODES - 1}")
+    return blocks.vref + blocks.fine[code] - blocks.fine[TRIM_PRESET]
+
+
+def trimmed_output(blocks, code, load=FULL_LOAD):
+    return output_voltage(vref_at_code(blocks, code), offset(blocks), amplifier_output_for_load(blocks, load),
+                          balance_level(blocks), gain(blocks), blocks.ratio)
+
+
+def trim_code(blocks, target=TRIM_TARGET, load=TRIM_LOAD):
+    """The code whose output at the trim load lies nearest the target."""
+    outputs = [trimmed_output(blocks, code, load) for code in range(TRIM_CODES)]
+    return int(np.argmin(np.abs(np.array(outputs) - target)))
+
+
+def trim_step(blocks):
+    """Mean output step of one code."""
+    return (trimmed_output(blocks, TRIM_CODES - 1) - trimmed_output(blocks, 0)) / (TRIM_CODES - 1)
+
+
 def drift_ppm(blocks):
     """VREF box drift over the temperature range."""
     values = list(blocks.vref_temperature.values())
@@ -220,6 +251,9 @@ def load_blocks(directory):
     def path(name):
         return os.path.join(directory, name)
 
+    fine = np.array([read_value(path("fine.txt"), f"fs{node}") for node in range(TRIM_CODES)])
+    if np.any(np.diff(fine) <= 0):
+        raise MeasureError(f"{path('fine.txt')}: fine-string nodes do not rise with the code")
     amplifier_dc = read_table(path("error_amp_dc.txt"))
     vfb, vea, replica, gate = columns(amplifier_dc, ("vfb", "vea", "replica", "gate"), path("error_amp_dc.txt"))
     pass_dc = read_table(path("pass_dc.txt"))
@@ -233,6 +267,7 @@ def load_blocks(directory):
         vref=read_value(path("vref.txt"), "v(vref)"),
         vref_temperature={name: read_value(path(f"vref_{name}.txt"), "v(vref)") for name, _ in TEMPERATURES},
         vref_noise=read_spectrum(path("vref_noise.txt"), "vref_noise"),
+        fine=fine,
         vref_in=read_value(path("vref_in.txt"), "vref_in"),
         vfb_sweep=vfb, vea_sweep=vea, replica_sweep=replica, gate_sweep=gate,
         amplifier=read_spectrum(path("error_amp_ac.txt"), "gate_re", "gate_im"),

@@ -609,6 +609,124 @@ def test_dc_extremes(tmp_path, vout):
     assert result["vout_high"] == 1.21
 
 
+# Trim write
+
+def trim_table(time, vout, code, rdata=0):
+    """A burst of ten clock edges at 50 MHz from 5 us, the write strobe high for edges 3 and 4."""
+    vertices = [(0, 0), (5.0, 0)]
+    for index in range(10):
+        rise = 5.01 + 0.02 * index
+        fall = 5.02 + 0.02 * index
+        vertices += [(rise, 0), (rise + 0.0002, 1.2), (fall, 1.2), (fall + 0.0002, 0)]
+    clk = pwl(time, vertices)
+    we = pwl(time, [(0, 0), (5.04, 0), (5.0402, 1.2), (5.08, 1.2), (5.0802, 0), (40, 0)])
+    table = {"time": time, "clk": clk, "we": we, "vout": vout, "code": code + 0 * time}
+    for bit in range(5):
+        table[f"rdata{bit}"] = (rdata >> bit & 1) * vout
+    return table
+
+
+TRIM_WRITE_US = 5.07
+
+
+def trim_step(time, start, end, tau_us):
+    after = time > TRIM_WRITE_US * US
+    return np.where(after, end + (start - end) * np.exp(-(time - TRIM_WRITE_US * US) / (tau_us * US)), start)
+
+
+def test_trim_downward_code(tmp_path):
+    time = grid(40, 0.002)
+    vout = trim_step(time, 1.2, 1.168, 2.0)
+    result = figures(tmp_path, "trim", trim_table(time, vout, 0, rdata=0))
+    # 32 mV decays into the 1 mV band after 2 us times ln 32.
+    assert result["settle_us"] == pytest.approx(2.0 * math.log(32), abs=0.01)
+    assert result["move_mv"] == pytest.approx(-32, abs=0.01)
+    assert result["step_fraction"] == pytest.approx(1.0, abs=1e-3)
+    assert result["glitch_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["code_written"] == 0
+    assert result["code_read"] == 0
+
+
+def test_trim_upward_code_and_half_step(tmp_path):
+    time = grid(40, 0.002)
+    vout = trim_step(time, 1.2, 1.231, 3.0)
+    result = figures(tmp_path, "trim", trim_table(time, vout, 31, rdata=31))
+    assert result["settle_us"] == pytest.approx(3.0 * math.log(31), abs=0.01)
+    assert result["step_fraction"] == pytest.approx(31 / 30, abs=1e-3)
+    assert result["code_read"] == 31
+
+    # A move of half the designed step reads 0.5, not 1 or -0.5
+    vout = trim_step(time, 1.2, 1.215, 3.0)
+    result = figures(tmp_path, "trim", trim_table(time, vout, 31, rdata=31))
+    assert result["step_fraction"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_trim_counts_from_loading_edge(tmp_path):
+    # The output moves at the key's edge, 20 ns early; the settling counts
+    # from the fourth rising edge, the one that loads the code.
+    time = grid(40, 0.002)
+    vout = np.where(time > 5.05 * US, 1.168 + 0.032 * np.exp(-(time - 5.05 * US) / (2 * US)), 1.2)
+    result = figures(tmp_path, "trim", trim_table(time, vout, 0))
+    assert result["settle_us"] == pytest.approx(2.0 * math.log(32) - 0.02, abs=0.01)
+
+
+def test_trim_glitch_above_old_level(tmp_path):
+    time = grid(40, 0.002)
+    spike = pwl(time, [(0, 0), (5.10, 0), (5.11, 0.005), (5.12, 0), (40, 0)])
+    vout = trim_step(time, 1.2, 1.168, 2.0) + spike
+    result = figures(tmp_path, "trim", trim_table(time, vout, 0))
+    # At the spike's top the output has fallen 32 mV times 1 - exp(-0.04 / 2).
+    assert result["glitch_mv"] == pytest.approx(5 - 32 * (1 - math.exp(-0.02)), abs=0.01)
+
+
+def test_trim_glitch_below_new_level(tmp_path):
+    time = grid(40, 0.002)
+    spike = pwl(time, [(0, 0), (20.0, 0), (20.01, -0.005), (20.02, 0), (40, 0)])
+    vout = trim_step(time, 1.2, 1.168, 2.0) + spike
+    result = figures(tmp_path, "trim", trim_table(time, vout, 0))
+    # The output is still 32 mV times exp(-14.94 / 2) above its final level there.
+    assert result["glitch_mv"] == pytest.approx(5 - 32 * math.exp(-14.94 / 2), abs=0.002)
+
+    # An upward spike after settling stays inside the old-to-new span
+    vout = trim_step(time, 1.2, 1.168, 2.0) - spike
+    result = figures(tmp_path, "trim", trim_table(time, vout, 0))
+    assert result["glitch_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_trim_glitch_picks_larger_side(tmp_path):
+    time = grid(40, 0.002)
+    spikes = pwl(time, [(0, 0), (5.1, 0), (5.11, 0.004), (5.12, 0), (10, 0), (10.01, -0.003), (10.02, 0), (40, 0)])
+    result = figures(tmp_path, "trim", trim_table(time, 1.2 + spikes, 20))
+    assert result["glitch_mv"] == pytest.approx(4.0, abs=0.05)
+    spikes = pwl(time, [(0, 0), (5.1, 0), (5.11, 0.003), (5.12, 0), (10, 0), (10.01, -0.004), (10.02, 0), (40, 0)])
+    result = figures(tmp_path, "trim", trim_table(time, 1.2 + spikes, 20))
+    assert result["glitch_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_trim_fails_at_preset_code(tmp_path):
+    time = grid(40, 0.002)
+    table = trim_table(time, 1.2 + 0 * time, 16, rdata=16)
+    write_table(tmp_path / "trim.txt", table)
+    result = run_cli("trim", signoff_dir=tmp_path)
+    assert result.returncode != 0 and "preset" in result.stderr
+
+
+def test_trim_fails_on_fractional_code(tmp_path):
+    time = grid(40, 0.002)
+    write_table(tmp_path / "trim.txt", trim_table(time, 1.2 + 0 * time, 3.5))
+    result = run_cli("trim", signoff_dir=tmp_path)
+    assert result.returncode != 0 and "whole code" in result.stderr
+
+
+def test_trim_fails_without_second_write(tmp_path):
+    time = grid(40, 0.002)
+    table = trim_table(time, 1.2 + 0 * time, 0)
+    table["we"] = pwl(time, [(0, 0), (5.04, 0), (5.0402, 1.2), (5.06, 1.2), (5.0602, 0), (40, 0)])
+    write_table(tmp_path / "trim.txt", table)
+    result = run_cli("trim", signoff_dir=tmp_path)
+    assert result.returncode != 0 and "two needed" in result.stderr
+
+
 # Command line
 
 DC_TABLE = {"i-sweep": [0, 5e-3, 10e-3], "vout": [1.21, 1.205, 1.19]}

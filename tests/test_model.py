@@ -22,6 +22,8 @@ GAIN = 50.0
 VBAL = 1.8
 BUFFER = 0.7
 RATIO = 0.5
+# Fine string of 1 mV steps with code 16 at 0.595 V
+FINE = 0.595 + 1e-3 * (np.arange(32) - 16)
 
 
 def write_blocks(folder, loop=1e6, vos=VOS, ratio=RATIO, density=100e-9):
@@ -32,6 +34,7 @@ def write_blocks(folder, loop=1e6, vos=VOS, ratio=RATIO, density=100e-9):
     flat = np.ones_like(frequency)
 
     (folder / "vref.txt").write_text(f"v(vref) = {VREF}\n")
+    (folder / "fine.txt").write_text("".join(f"fs{node} = {value:.6e}\n" for node, value in enumerate(FINE)))
     (folder / "vref_in.txt").write_text(f"vref_in = {VREF}\n")
     for name, value in (("cold", 0.600), ("room", 0.601), ("hot", 0.6005)):
         (folder / f"vref_{name}.txt").write_text(f"v(vref) = {value}\n")
@@ -105,6 +108,41 @@ def test_model_output(blocks):
     assert model.model_output(blocks) == pytest.approx((VREF + VOS) / RATIO, abs=1e-6)
 
 
+# Trim
+
+def test_code_moves_output_by_twice_the_fine_step(blocks):
+    print("trimmed output at codes 16, 0 and 31")
+    base = model.model_output(blocks)
+    assert model.trimmed_output(blocks, 16) == pytest.approx(base, abs=1e-9)
+    assert model.trimmed_output(blocks, 0) == pytest.approx(base - 0.032, abs=1e-9)
+    assert model.trimmed_output(blocks, 31) == pytest.approx(base + 0.030, abs=1e-9)
+    assert model.trim_step(blocks) == pytest.approx(2e-3, abs=1e-9)
+
+
+def test_trim_code_nearest_target(blocks):
+    print("trim code for an output of 1.204 V at 10 mA")
+    # 5 mA gives VEA 0.25 V above balance, 5 mV at VOUT through the gain of 50
+    at_trim_load = model.trimmed_output(blocks, 16, 5e-3)
+    assert at_trim_load == pytest.approx(1.204 + 2 * 0.25 / GAIN, abs=1e-9)
+    assert model.trim_code(blocks) == 16 - round((at_trim_load - 1.2) / 2e-3)
+    assert model.trim_code(blocks, target=1.230) == 16 + round((1.230 - at_trim_load) / 2e-3)
+
+
+def test_trim_code_outside_range_fails(blocks):
+    with pytest.raises(MeasureError):
+        model.vref_at_code(blocks, 32)
+
+
+def test_unordered_fine_string_fails(tmp_path):
+    print("fine string with two nodes swapped")
+    fine = FINE.copy()
+    fine[[3, 4]] = fine[[4, 3]]
+    write_blocks(tmp_path)
+    (tmp_path / "fine.txt").write_text("".join(f"fs{node} = {value:.6e}\n" for node, value in enumerate(fine)))
+    with pytest.raises(MeasureError, match="do not rise"):
+        model.load_blocks(tmp_path)
+
+
 def test_load_outside_pass_sweep_fails(blocks):
     print("load beyond the pass sweep")
     with pytest.raises(MeasureError):
@@ -146,7 +184,7 @@ def test_noise_split_sums_in_power(blocks):
 
 # Missing and garbled tables
 
-@pytest.mark.parametrize("name", ["vref.txt", "pass_dc.txt", "divider_noise.txt", "vref_hot.txt"])
+@pytest.mark.parametrize("name", ["vref.txt", "pass_dc.txt", "divider_noise.txt", "vref_hot.txt", "fine.txt"])
 def test_missing_table_fails(tmp_path, name):
     print(f"missing {name}")
     (write_blocks(tmp_path) / name).unlink()

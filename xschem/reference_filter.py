@@ -6,7 +6,7 @@ from pathlib import Path
 
 from bandgap_core import PINS, Sheet
 
-PORTS = ["VIN", "VSS", "ENI", "ENB", "TAP", "VREF"]
+PORTS = ["VIN", "VSS", "ENI", "ENB", "TAP", "VREF", "REARM"]
 
 # Filter sizes
 RESISTOR_UNITS, RESISTOR_W, RESISTOR_L = 30, "0.5u", "500u"
@@ -78,6 +78,13 @@ def build():
     for index in range(3):
         sheet.mim(f"CT{index + 1}", 600 + 300 * index, -100, "30u", "30u", "TIMER", "VSS",
                   "timer, 1.35 pF a unit")
+
+    # Re-arm on a trim write
+    # A new code reaches the tap at once but VREF only through the filter's
+    # 3 ms, so a code change empties the timer and the start buffer hands over
+    # again as after a wake.
+    sheet.mos("nmos", "M18", 1500, -100, "1u", "0.45u", "TIMER", "REARM", "VSS", "VSS",
+              "empties the timer in about 30 ns")
 
     # Read the timer twice
     # The switch opens at the lower threshold while the buffer still drives

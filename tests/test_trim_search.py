@@ -1,0 +1,170 @@
+"""Trim search tests."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from potra import trim_search  # noqa: E402
+from potra.measure import MeasureError  # noqa: E402
+from tests.tables import write_table  # noqa: E402
+
+FINE = 0.590 + 1e-3 * np.arange(32)
+
+
+# Pins
+
+def test_pins_hold_code_and_complement():
+    pins = trim_search.pin_resistors(16)
+    assert (pins["rup4"], pins["rdn4"], pins["rupn4"], pins["rdnn4"]) == (1e3, 1e12, 1e12, 1e3)
+    for bit in range(4):
+        assert (pins[f"rup{bit}"], pins[f"rdn{bit}"]) == (1e12, 1e3)
+        assert (pins[f"rupn{bit}"], pins[f"rdnn{bit}"]) == (1e3, 1e12)
+
+
+def test_pins_put_bit_zero_lowest():
+    pins = trim_search.pin_resistors(1)
+    assert pins["rup0"] == 1e3 and pins["rup4"] == 1e12
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_pins_refuse_codes_outside_range(code):
+    with pytest.raises(ValueError):
+        trim_search.pin_resistors(code)
+
+
+# Prediction
+
+def test_predict_scales_fine_string_by_divider():
+    # VFB is half of VOUT, so 1 mV at the tap is 2 mV at VOUT
+    predicted = trim_search.predict(1.190, 0.595, FINE)
+    assert predicted[16] == pytest.approx(1.190)
+    assert predicted[0] == pytest.approx(1.190 - 0.032)
+    assert predicted[31] == pytest.approx(1.190 + 0.030)
+
+
+def test_choose_code_nearest_target():
+    predicted = trim_search.predict(1.190, 0.595, FINE)
+    # 10 mV low needs five codes up
+    assert trim_search.choose_code(predicted) == 21
+    assert trim_search.choose_code(predicted[::-1]) == 10
+
+
+@pytest.mark.parametrize("vout, vfb", [(0.0, 0.0), (1.19, 1.19), (1.19, -0.1)])
+def test_predict_fails_without_regulation(vout, vfb):
+    with pytest.raises(MeasureError, match="no regulated"):
+        trim_search.predict(vout, vfb, FINE)
+
+
+def test_predict_fails_on_unordered_string():
+    fine = FINE.copy()
+    fine[[3, 4]] = fine[[4, 3]]
+    with pytest.raises(MeasureError, match="do not rise"):
+        trim_search.predict(1.19, 0.595, fine)
+
+
+# Load sweeps
+
+def write_sweeps(directory, values):
+    for (name, file_name), vout in zip(trim_search.SWEEPS, values):
+        write_table(directory / file_name, {"i-sweep": [10e-3, 7.5e-3, 5e-3, 2.5e-3, 0], "vout": vout})
+
+
+def test_sweep_extremes_per_temperature(tmp_path):
+    write_sweeps(tmp_path, [[1.190, 1.192, 1.194, 1.196, 1.198],
+                            [1.205, 1.203, 1.201, 1.199, 1.197],
+                            [1.185, 1.186, 1.187, 1.210, 1.188]])
+    lows, highs = trim_search.sweep_extremes(str(tmp_path))
+    assert lows == {"cold": 1.190, "room": 1.197, "hot": 1.185}
+    assert highs == {"cold": 1.198, "room": 1.205, "hot": 1.210}
+
+
+def test_sweep_fails_on_partial_load_range(tmp_path):
+    write_sweeps(tmp_path, [[1.2] * 5] * 3)
+    write_table(tmp_path / "trim_hot.txt", {"i-sweep": [10e-3, 7.5e-3, 5e-3], "vout": [1.2] * 3})
+    with pytest.raises(MeasureError, match="not 0 to 10 mA"):
+        trim_search.sweep_extremes(str(tmp_path))
+
+
+def test_sweep_fails_on_missing_file(tmp_path):
+    write_sweeps(tmp_path, [[1.2] * 5] * 3)
+    (tmp_path / "trim_room.txt").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        trim_search.sweep_extremes(str(tmp_path))
+
+
+def test_fine_reader_fails_on_missing_node(tmp_path):
+    path = tmp_path / "search_fine.txt"
+    path.write_text("".join(f"fs{node} = {value:.6e}\n" for node, value in enumerate(FINE[:31])))
+    with pytest.raises(MeasureError, match="fs31"):
+        trim_search.read_fine(str(path))
+    path.write_text("".join(f"fs{node} = {value:.6e}\n" for node, value in enumerate(FINE)))
+    assert np.allclose(trim_search.read_fine(str(path)), FINE)
+
+
+def test_command_fails_without_environment(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert trim_search.main() != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# Mismatch record
+
+def write_sample(folder, code, untrimmed, low, high):
+    folder.mkdir(parents=True)
+    figures = {"code": code, "untrimmed_v": untrimmed, "verified_v": 1.2, "verify_error_mv": 0.3,
+               "vout_low": low, "vout_high": high}
+    (folder / "trim_figures.txt").write_text("".join(f"{name} = {value!r}\n" for name, value in figures.items()))
+
+
+def write_runs(root):
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        spec = root / corner / "spec" / "trim_search"
+        write_sample(spec / "trim_search_sample_1", 20.0, 1.192, 1.190, 1.205)
+        write_sample(spec / "trim_search_sample_2", 12.0, 1.208, 1.170, 1.212)
+        failed = spec / "trim_search_sample_3"
+        failed.mkdir()
+        (failed / "run.log").write_text("model: simulating trim_search\ntrim_search: fine string moved\n")
+
+
+def test_record_counts_failures_and_outliers(tmp_path):
+    from potra import trim_record
+
+    write_runs(tmp_path / "runs")
+    target = tmp_path / "trim.rst"
+    trim_record.report(tmp_path / "runs", target, "test run")
+    text = target.read_text()
+    assert text.startswith(".. Generated by potra/trim_record.py")
+    samples = trim_record.corner_samples(tmp_path / "runs" / "tt" / "spec" / "trim_search")
+    result = trim_record.summary(samples)
+    # Sample 2 reaches 1.170 V, below 1.175 V; sample 3 gave no figures
+    assert (result["samples"], result["failed"], result["outside"]) == (3, 1, 1)
+    assert result["codes"] == (12, 20)
+    assert result["untrimmed"][0] == pytest.approx(1.200)
+    assert result["untrimmed"][1] == pytest.approx(0.016 / np.sqrt(2))
+    assert (result["lowest"], result["highest"]) == (1.170, 1.212)
+    assert "ss_cold trim_search_sample_3: trim_search: fine string moved" in text
+
+
+def test_record_fails_without_corner(tmp_path):
+    from potra import trim_record
+
+    write_runs(tmp_path / "runs")
+    import shutil
+    shutil.rmtree(tmp_path / "runs" / "ff_hot")
+    with pytest.raises(MeasureError, match="no trim search run at ff_hot"):
+        trim_record.report(tmp_path / "runs", tmp_path / "trim.rst", "test run")
+
+
+def test_record_fails_on_garbled_figures(tmp_path):
+    from potra import trim_record
+
+    write_runs(tmp_path / "runs")
+    path = tmp_path / "runs" / "tt" / "spec" / "trim_search" / "trim_search_sample_1" / "trim_figures.txt"
+    path.write_text(path.read_text().replace("vout_low = 1.19", "vout_low = 1.1x9"))
+    with pytest.raises(MeasureError, match="not a number"):
+        trim_record.report(tmp_path / "runs", tmp_path / "trim.rst", "test run")

@@ -110,7 +110,7 @@ samples.
 | quiescent_current | at most 80 uA | 72.9 uA | | met |
 | shutdown_current | at most 1 uA (ff_hot) | | 0.032 uA | met |
 | model_agreement | at most 5 mV | 0.94 mV | 0.94 mV (tt) | met |
-| wake_time_10us (stretch) | at most 10 us | 10.0 us | 15.7 us (ss_cold) | missed, three attempts |
+| wake_time_10us (stretch) | at most 10 us | 10.0 us | 15.7 us (ss_cold) | missed, four attempts |
 | output_noise (stretch) | at most 80 uV | 62 uV | 71 uV (ff_hot) | met |
 | wake_peak | at most 1.26 V | 1.191 V | 1.197 V (ff_hot) | met |
 | rewake_peak | at most 1.26 V | 1.212 V | 1.221 V (ff_hot) | met |
