@@ -1,7 +1,7 @@
 # POTRA build and checks
 
 PYTHON ?= python3
-CELLS := enable_buffer bandgap_core bandgap_ota bandgap_startup reference_filter error_amp gate_buffer pass_stage
+CELLS := enable_buffer bandgap_core bandgap_ota bandgap_startup reference_filter error_amp gate_buffer pass_stage trim_shifter
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem-home)
