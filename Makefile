@@ -10,11 +10,11 @@ JOBS ?= 8
 LAYOUTS := bandgap_core bandgap_ota bandgap_startup
 DRAWN_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 
-.PHONY: all netlists layout rules wake test unit signoff case-lift mismatch-split crossings layout-plot model-mismatch model-noise datasheet clean
+.PHONY: all netlists layout rules wake test unit signoff logic flow case-lift mismatch-split crossings layout-plot model-mismatch model-noise datasheet clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/trim_register.spice
 
 # Give xschem a home of its own, because an empty HOME makes it exit without a netlist.
 build/%.spice: xschem/%.sch
@@ -23,6 +23,23 @@ build/%.spice: xschem/%.sch
 	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N $*.spice $< >build/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# Run the trim register's testbench and reset test
+logic:
+	benches/trim_register_logic.sh
+
+# Route the trim register and time it at the slow and fast corners
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/trim_register/base
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+flow: build/flow/slack_fast.rpt
+
+build/flow/slack_fast.rpt: rtl/trim_register.sv $(wildcard flow/*)
+	flow/run.sh
+
+# Turn the routed register's netlist into SPICE on the kit's standard cells
+build/trim_register.spice: build/flow/slack_fast.rpt potra/gate_netlist.py
+	$(PYTHON) -m potra.gate_netlist $(FLOW_RESULTS)/6_final.v $(STDCELL_SPICE) $@ \
+	  --ports "clk rst_n we wdata rdata code code_n"
 
 # Strip the wire loads from a drawn cell's netlist, which extraction replaces
 build/drawn/%.spice: build/%.spice
