@@ -29,7 +29,7 @@ def test_known_netlist():
     assert "Xclkload0 n_open_clkload0_Y clk VDD VSS sg13g2_inv_1" in lines
     assert "X_3_ zero VDD VSS sg13g2_tielo" in lines
     assert not any("FILLER" in line for line in lines)
-    assert lines[-2:] == [".ends", ""] or lines[-1] == ".ends"
+    assert lines[-1] == ".ends"
 
 
 def test_port_order_follows_request():
