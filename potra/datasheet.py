@@ -13,7 +13,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from potra.measure import PROBE, MeasureError, columns, complex_column, loop_gain, noise_rms, read_table
+from potra import model
+from potra.measure import PROBE, MeasureError, columns, complex_column, final_mean, loop_gain, noise_rms, read_table
 from potra.model import read_value
 
 SPEC_DIR = "build/signoff/potra/spec"
@@ -41,6 +42,7 @@ MISMATCH_RECORDS = (("transistors", "mismatch_vout_transistors.txt"),
                     ("model", "mismatch_vout_model.txt"))
 MIN_SAMPLES = 2
 HISTOGRAM_BINS = 30
+TRIM_ENDS = (0, 31)
 
 
 # Run folders
@@ -334,6 +336,28 @@ def plot_vref(spec_dir):
     return figure
 
 
+def plot_trim(spec_dir):
+    codes = np.arange(model.TRIM_CODES)
+    curves, ends = {}, {}
+    for corner in CORNERS:
+        folder = run_file(spec_dir, "model", corner, "fine.txt").parent
+        blocks = in_file(folder, model.load_blocks, folder)
+        curves[corner] = np.array([in_file(folder, model.trimmed_output, blocks, code) for code in codes])
+        ends[corner] = []
+        for code in TRIM_ENDS:
+            source = run_file(spec_dir, "trim", corner, "trim.txt", code=code)
+            time, vout = read_columns(source, ("time", "vout"))
+            ends[corner].append(in_file(source, final_mean, time, vout))
+
+    figure, axes = new_figure()
+    for corner in CORNERS:
+        axes.plot(codes, curves[corner], color=COLORS[corner], label=f"{corner}, model")
+        axes.plot(TRIM_ENDS, ends[corner], color=COLORS[corner], marker="o", linestyle="none",
+                  label=f"{corner}, trim bench")
+    finish(figure, axes, "trim code", "VOUT at 10 mA (V)", "Output over trim code", columns=2)
+    return figure
+
+
 def plot_mismatch(records):
     samples = {name: read_record(Path(records) / filename) for name, filename in MISMATCH_RECORDS}
 
@@ -365,6 +389,7 @@ def main(arguments):
         "loop": partial(plot_loop, options.spec_dir),
         "noise": partial(plot_noise, options.spec_dir),
         "vref": partial(plot_vref, options.spec_dir),
+        "trim": partial(plot_trim, options.spec_dir),
         "mismatch": partial(plot_mismatch, options.records),
     }
 

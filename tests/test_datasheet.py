@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from potra import datasheet  # noqa: E402
 from potra.measure import MeasureError  # noqa: E402
 from tests.tables import write_table  # noqa: E402
+from tests.test_model import write_blocks  # noqa: E402
 
 FREQUENCY = np.logspace(1, 7, 121)
 TIME = np.linspace(0, 30e-6, 3001)
@@ -62,8 +63,14 @@ def write_spec(spec, with_model=True):
             write_table(spec / "loop" / f"{corner}_iload_{load}" / "loop.txt", loop_table())
         write_table(spec / "noise" / corner / "noise.txt",
                     {"frequency": FREQUENCY, "onoise": 1e-6 / np.sqrt(FREQUENCY)})
+        for code in datasheet.TRIM_ENDS:
+            level = 1.2 + 2e-3 * (code - 16)
+            write_table(spec / "trim" / f"{corner}_code_{code}" / "trim.txt",
+                        {"time": TIME, "vout": np.where(TIME > 25e-6, level, 1.2)})
         if with_model:
             model = spec / "model" / corner
+            model.mkdir(parents=True, exist_ok=True)
+            write_blocks(model)
             for point, temperature in datasheet.VREF_POINTS:
                 (model / f"vref_{point}.txt").parent.mkdir(parents=True, exist_ok=True)
                 (model / f"vref_{point}.txt").write_text(f"v(vref) = {0.6 + 1e-5 * temperature:.6e}\n")
@@ -281,13 +288,33 @@ def test_record_fails_when_garbled(tmp_path, text, message):
 
 # Command line
 
+def test_trim_plot_puts_model_through_bench_ends(tmp_path):
+    figure = datasheet.plot_trim(write_spec(tmp_path / "spec"))
+    lines = {line.get_label(): line for line in figure.axes[0].lines}
+    model_line = lines["tt, model"]
+    # The synthetic blocks give 1.204 V at 10 mA and 2 mV a code
+    assert model_line.get_ydata()[16] == pytest.approx(1.204, abs=1e-6)
+    assert model_line.get_ydata()[0] == pytest.approx(1.172, abs=1e-6)
+    ends = lines["ss_cold, trim bench"]
+    assert list(ends.get_xdata()) == [0, 31]
+    assert ends.get_ydata() == pytest.approx([1.168, 1.230], abs=1e-6)
+
+
+def test_trim_plot_fails_without_bench_end(tmp_path):
+    spec = write_spec(tmp_path / "spec")
+    import shutil
+    shutil.rmtree(spec / "trim" / "ff_hot_code_31")
+    with pytest.raises(MeasureError, match="no run at ff_hot, code 31"):
+        datasheet.plot_trim(spec)
+
+
 def test_cli_writes_every_plot(tmp_path):
     spec = write_spec(tmp_path / "spec")
     out = tmp_path / "out"
     result = run_cli(spec, out, "--records", write_records(tmp_path / "records"))
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    names = ["wake", "load", "supply", "psrr", "loop", "noise", "vref", "mismatch"]
+    names = ["wake", "load", "supply", "psrr", "loop", "noise", "vref", "trim", "mismatch"]
     assert sorted(path.name for path in out.iterdir()) == sorted(f"{name}.png" for name in names)
 
 
@@ -299,7 +326,8 @@ def test_cli_fails_without_model_tables(tmp_path):
     assert result.returncode == 1
     assert "model_noise.txt" in result.stderr
     assert "vref_cold.txt" in result.stderr
-    assert "2 of 8 plots failed, none written" in result.stderr
+    assert "fine.txt" in result.stderr
+    assert "3 of 9 plots failed, none written" in result.stderr
     assert not out.exists()
 
 
