@@ -2,6 +2,7 @@ POTRA trim write into 120 ohm
 .include spice/bandgap.spice
 .include spice/potra.spice
 .include benches/board.inc
+.include build/trim_register.spice
 
 .param code=0
 .param bit0={code - 2 * floor(code / 2)}
