@@ -6,7 +6,8 @@ POTRA bandgap loop gain by Tian's method
 ven ensrc 0 dc {vdd}
 ren ensrc en 1k
 xen vin 0 en eni enb enable_buffer
-xbg vin 0 eni enb tap ib1 ib2 vgo vgi bandgap_open
+xbg vin 0 eni enb tap ib1 ib2 vgo vgi
++ 0 0 0 0 vin vin vin vin vin 0 bandgap_open
 xfilter vin 0 eni enb tap vref reference_filter
 xea vin 0 eni enb vfb vref vea ib1 error_amp
 xbuf vin 0 eni enb vea gate ib2 gate_buffer

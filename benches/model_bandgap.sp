@@ -9,7 +9,8 @@ ren ensrc en 1k
 xen vin 0 en eni enb enable_buffer
 
 * Reference and its filter
-xbg vin 0 eni enb tap ib1 ib2 bandgap
+xbg vin 0 eni enb tap ib1 ib2
++ 0 0 0 0 vin vin vin vin vin 0 bandgap
 xfilter vin 0 eni enb tap vref reference_filter
 
 * Next stages as loads, with both amplifier inputs on VREF

@@ -7,7 +7,8 @@ rsup vsrc vin 0.2
 ven ensrc 0 dc {vdd}
 ren ensrc en 1k
 xen vin 0 en eni enb enable_buffer
-xbg vin 0 eni enb vref ib1 ib2 bandgap
+xbg vin 0 eni enb vref ib1 ib2
++ 0 0 0 0 vin vin vin vin vin 0 bandgap
 
 * Output held at its nominal value, pass device off
 vout outsrc 0 dc 1.2 ac 1

@@ -7,7 +7,8 @@ rsup vsrc vin 0.2
 ven ensrc 0 dc {vdd}
 ren ensrc en 1k
 xen vin 0 en eni enb enable_buffer
-xbg vin 0 eni enb vbg ib1 ib2 bandgap
+xbg vin 0 eni enb vbg ib1 ib2
++ 0 0 0 0 vin vin vin vin vin 0 bandgap
 
 * Inputs through the source impedance of the reference and of the divider
 * tap. The resistors are noiseless, because the model counts the divider's

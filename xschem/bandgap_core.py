@@ -12,7 +12,8 @@ S {}
 E {}
 """
 
-PORTS = ["VIN", "VSS", "ENI", "ENB", "VG", "NB", "VP", "VN", "VBG", "VREF", "IB1", "IB2"]
+PORTS = ["VIN", "VSS", "ENI", "ENB", "VG", "NB", "VP", "VN", "VBG", "VREF", "IB1", "IB2",
+         "SEL0", "SEL1", "SEL2", "SEL3", "SEL4", "SELN0", "SELN1", "SELN2", "SELN3", "SELN4"]
 
 # Pin offsets of the unrotated kit symbols
 PINS = {
@@ -30,8 +31,19 @@ Q1_UNITS, Q2_UNITS, Q3_UNITS = 32, 256, 8
 R1_SEGMENTS, R1_W, R1_L = 5, "10u", "73u"
 R2_SEGMENTS, R2_W, R2_L = 8, "2u", "39.2u"
 LIFT_SEGMENTS, LIFT_W, LIFT_L = 2, "2u", "30u"
-STRING_UNITS, STRING_TAP, STRING_W, STRING_L = 43, 27, "1u", "47u"
+STRING_UNITS, STRING_W, STRING_L = 43, "1u", "47u"
 BREAKER_TAP = 15
+
+# Fine string in place of units 27 and 28
+# rhigh of 1u width is 160 ohm plus 1478 ohm per um at tt, ends included. The
+# 32 segments make 1.5 units, so one code is about 1 mV at VREF. The two trim
+# pieces make up the other half unit and put FS16 at 27.154 units from VSS,
+# which gives 1.200 V at 5 mA, 3.3 V and 27 C.
+FINE_FIRST, FINE_LAST = 27, 28
+FINE_SEGMENTS, FINE_L = 32, "2.1u"
+TRIM_LOW_L, TRIM_HIGH_L = "18.94u", "4.4u"
+TREE_LEVELS = 5
+SWITCH_W, SWITCH_L = "0.3u", "0.45u"
 
 
 class Sheet:
@@ -159,20 +171,44 @@ def build():
     chain(sheet, "R2_", R2_SEGMENTS, 5600, -1200, R2_W, R2_L, "VBG", "VQ3", "R2N",
           "R2 segment, length set by TC sweep")
 
-    # Tapped string, counted from VSS, VREF at the tap
+    # Coarse string, counted from VSS
     def string_node(index):
-        if index == STRING_UNITS:
-            return "VBG"
-        return "VREF" if index == STRING_TAP else f"ST{index}"
+        return "VBG" if index == STRING_UNITS else f"ST{index}"
 
     for index in range(STRING_UNITS):
+        if FINE_FIRST <= index + 1 <= FINE_LAST:
+            continue
         upper = string_node(index + 1)
         lower = "VSS" if index == 0 else string_node(index)
         sheet.rhigh(f"RS{index + 1}", 5900 + 300 * (index // 11), -1200 + 100 * (index % 11),
                     STRING_W, STRING_L, upper, lower, "string unit")
 
+    # Trim pieces and fine string, FS0 lowest
+    low, high = string_node(FINE_FIRST - 1), string_node(FINE_LAST)
+    sheet.rhigh("RTA", 7100, -1200, STRING_W, TRIM_LOW_L, "FS0", low, "0.404 unit, sets the code 16 point")
+    sheet.rhigh("RTB", 7100, -1100, STRING_W, TRIM_HIGH_L, high, "FST", "0.096 unit, makes up two units")
+    for index in range(FINE_SEGMENTS):
+        upper = "FST" if index == FINE_SEGMENTS - 1 else f"FS{index + 1}"
+        sheet.rhigh(f"RF{index + 1}", 7400 + 300 * (index // 11), -1200 + 100 * (index % 11),
+                    STRING_W, FINE_L, upper, f"FS{index}", "one code, string width for tracking")
+
+    # Selector tree, SEL0 next to the string
+    # Each level passes the even input while its bit is 0 and the odd one while it is 1.
+    # The tree feeds only a gate, so the switches are the smallest hv devices: 0.8 fC of
+    # channel charge a side at 3.3 V and the least junction area for leakage at 85 C.
+    inputs = [f"FS{index}" for index in range(FINE_SEGMENTS)]
+    for level in range(TREE_LEVELS):
+        count = len(inputs) // 2
+        outputs = ["VREF"] if count == 1 else [f"T{level + 1}_{index}" for index in range(count)]
+        for index, source in enumerate(inputs):
+            gate = f"SEL{level}" if index % 2 else f"SELN{level}"
+            sheet.mos("nmos", f"MT{level + 1}_{index}", 8600 + 200 * index, -1200 + 200 * level,
+                      SWITCH_W, SWITCH_L, outputs[index // 2], gate, source, "VSS",
+                      "selector switch, minimum size for charge and leakage")
+        inputs = outputs
+
     # Compensation, also ties VG to VIN at high frequency
-    sheet.mim("C2", 7800, -1200, "26u", "26u", "VIN", "VG", "dominant pole on VG, 1 pF")
+    sheet.mim("C2", 7800, -1600, "26u", "26u", "VIN", "VG", "dominant pole on VG, 1 pF")
 
     return "\n".join(sheet.lines) + "\n"
 
