@@ -8,9 +8,10 @@ ven ensrc 0 dc {vdd}
 ren ensrc en 1k
 xen vin 0 en eni enb enable_buffer
 
-* Reference and its filter
-xbg vin 0 eni enb tap ib1 ib2 bandgap
-xfilter vin 0 eni enb tap vref reference_filter
+* Reference at trim code 16 and its filter
+xbg vin 0 eni enb tap ib1 ib2
++ 0 0 0 0 vin vin vin vin vin 0 bandgap
+xfilter vin 0 eni enb tap vref 0 reference_filter
 
 * Next stages as loads, with both amplifier inputs on VREF
 xea vin 0 eni enb vref vref vea ib1 error_amp
@@ -34,6 +35,41 @@ option rshunt=1e12
 * VREF and its noise at the corner's temperature
 op
 print v(vref) > vref.txt
+
+* Fine-string nodes, VREF at every trim code
+let fs0 = v(xbg.xopen.xcore.fs0)
+let fs1 = v(xbg.xopen.xcore.fs1)
+let fs2 = v(xbg.xopen.xcore.fs2)
+let fs3 = v(xbg.xopen.xcore.fs3)
+let fs4 = v(xbg.xopen.xcore.fs4)
+let fs5 = v(xbg.xopen.xcore.fs5)
+let fs6 = v(xbg.xopen.xcore.fs6)
+let fs7 = v(xbg.xopen.xcore.fs7)
+let fs8 = v(xbg.xopen.xcore.fs8)
+let fs9 = v(xbg.xopen.xcore.fs9)
+let fs10 = v(xbg.xopen.xcore.fs10)
+let fs11 = v(xbg.xopen.xcore.fs11)
+let fs12 = v(xbg.xopen.xcore.fs12)
+let fs13 = v(xbg.xopen.xcore.fs13)
+let fs14 = v(xbg.xopen.xcore.fs14)
+let fs15 = v(xbg.xopen.xcore.fs15)
+let fs16 = v(xbg.xopen.xcore.fs16)
+let fs17 = v(xbg.xopen.xcore.fs17)
+let fs18 = v(xbg.xopen.xcore.fs18)
+let fs19 = v(xbg.xopen.xcore.fs19)
+let fs20 = v(xbg.xopen.xcore.fs20)
+let fs21 = v(xbg.xopen.xcore.fs21)
+let fs22 = v(xbg.xopen.xcore.fs22)
+let fs23 = v(xbg.xopen.xcore.fs23)
+let fs24 = v(xbg.xopen.xcore.fs24)
+let fs25 = v(xbg.xopen.xcore.fs25)
+let fs26 = v(xbg.xopen.xcore.fs26)
+let fs27 = v(xbg.xopen.xcore.fs27)
+let fs28 = v(xbg.xopen.xcore.fs28)
+let fs29 = v(xbg.xopen.xcore.fs29)
+let fs30 = v(xbg.xopen.xcore.fs30)
+let fs31 = v(xbg.xopen.xcore.fs31)
+print fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15 fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30 fs31 > fine.txt
 alter vsup acmag=1
 noise v(vref) vsup dec 20 10 100k
 setplot noise1
