@@ -20,10 +20,11 @@ MIN_WAKE_OUTPUT = 0.5
 KICK_LEVEL = 0.5
 # Window before a supply step whose mean output is the reference level.
 STEP_WINDOW = 1e-6
-# Trim: code 16 at every start, about 2 mV a code at VOUT from the fine string
+# Trim: code 16 at every start. One fine segment (3.26 kOhm of the string's
+# 2.99 MOhm, with VBG near 0.956 V) is 1.04 mV at VREF and 2.08 mV at VOUT.
 TRIM_CODES = 32
 TRIM_PRESET = 16
-TRIM_STEP_MV = 2.0
+TRIM_STEP_MV = 2.08
 # The output has taken a code once it stays within half a step of its final level.
 TRIM_BAND = 1e-3
 # Window before the write whose mean is the old level

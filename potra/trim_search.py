@@ -18,6 +18,7 @@ PIN_ON, PIN_OFF = 1e3, 1e12
 # The fine string must read the same in both runs, or they did not simulate one die.
 SAME_DIE = 0.5e-3
 SWEEPS = (("cold", "trim_cold.txt"), ("room", "trim_room.txt"), ("hot", "trim_hot.txt"))
+FULL_LOAD = 10e-3
 
 
 def pin_resistors(code):
@@ -51,13 +52,22 @@ def choose_code(predicted, target=TARGET):
     return int(np.argmin(np.abs(np.asarray(predicted) - target)))
 
 
+def second_pass(path, load, vout):
+    """The second of two equal passes, whose first point starts from a settled one."""
+    half = load.size // 2
+    if load.size < 4 or load.size % 2 or not np.allclose(load[:half], load[half:], rtol=1e-6, atol=1e-9):
+        raise MeasureError(f"{path}: not two equal passes of the load sweep")
+    return load[half:], vout[half:]
+
+
 def sweep_extremes(directory):
-    """Lowest and highest output over the load sweeps, with the sweep that holds each."""
+    """Lowest and highest output of each temperature's load sweep."""
     lows, highs = {}, {}
     for name, file_name in SWEEPS:
         path = os.path.join(directory, file_name)
         load, vout = columns(read_table(path), ("i-sweep", "vout"), path)
-        if load.min() > 1e-9 or load.max() < 10e-3 * (1 - 1e-6):
+        load, vout = second_pass(path, load, vout)
+        if load.min() > 1e-9 or load.max() < FULL_LOAD * (1 - 1e-6):
             raise MeasureError(f"{path}: sweep covers {load.min() * 1e3:g} to {load.max() * 1e3:g} mA,"
                                " not 0 to 10 mA")
         lows[name], highs[name] = float(vout.min()), float(vout.max())

@@ -641,7 +641,8 @@ def test_trim_downward_code(tmp_path):
     # 32 mV decays into the 1 mV band after 2 us times ln 32.
     assert result["settle_us"] == pytest.approx(2.0 * math.log(32), abs=0.01)
     assert result["move_mv"] == pytest.approx(-32, abs=0.01)
-    assert result["step_fraction"] == pytest.approx(1.0, abs=1e-3)
+    # 16 codes of 2.08 mV make 33.28 mV
+    assert result["step_fraction"] == pytest.approx(32 / 33.28, abs=1e-3)
     assert result["glitch_mv"] == pytest.approx(0, abs=1e-6)
     assert result["code_written"] == 0
     assert result["code_read"] == 0
@@ -652,11 +653,11 @@ def test_trim_upward_code_and_half_step(tmp_path):
     vout = trim_step(time, 1.2, 1.231, 3.0)
     result = figures(tmp_path, "trim", trim_table(time, vout, 31, rdata=31))
     assert result["settle_us"] == pytest.approx(3.0 * math.log(31), abs=0.01)
-    assert result["step_fraction"] == pytest.approx(31 / 30, abs=1e-3)
+    assert result["step_fraction"] == pytest.approx(31 / 31.2, abs=1e-3)
     assert result["code_read"] == 31
 
     # A move of half the designed step reads 0.5, not 1 or -0.5
-    vout = trim_step(time, 1.2, 1.215, 3.0)
+    vout = trim_step(time, 1.2, 1.2156, 3.0)
     result = figures(tmp_path, "trim", trim_table(time, vout, 31, rdata=31))
     assert result["step_fraction"] == pytest.approx(0.5, abs=1e-3)
 

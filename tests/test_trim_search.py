@@ -70,8 +70,10 @@ def test_predict_fails_on_unordered_string():
 # Load sweeps
 
 def write_sweeps(directory, values):
+    # Two passes, the first starting from the transient's end
     for (name, file_name), vout in zip(trim_search.SWEEPS, values):
-        write_table(directory / file_name, {"i-sweep": [10e-3, 7.5e-3, 5e-3, 2.5e-3, 0], "vout": vout})
+        write_table(directory / file_name, {"i-sweep": [0, 2.5e-3, 5e-3, 7.5e-3, 10e-3] * 2,
+                                            "vout": [1.3] * 5 + list(vout)})
 
 
 def test_sweep_extremes_per_temperature(tmp_path):
@@ -83,9 +85,25 @@ def test_sweep_extremes_per_temperature(tmp_path):
     assert highs == {"cold": 1.198, "room": 1.205, "hot": 1.210}
 
 
+def test_sweep_reads_second_pass_only(tmp_path):
+    write_sweeps(tmp_path, [[1.2] * 5] * 3)
+    write_table(tmp_path / "trim_room.txt", {"i-sweep": [0, 5e-3, 10e-3] * 2,
+                                             "vout": [1.1, 1.2, 1.25, 1.21, 1.2, 1.19]})
+    lows, highs = trim_search.sweep_extremes(str(tmp_path))
+    assert (lows["room"], highs["room"]) == (1.19, 1.21)
+
+
+@pytest.mark.parametrize("load", [[0, 5e-3, 10e-3, 0, 5e-3], [0, 5e-3, 10e-3, 10e-3, 5e-3, 0]])
+def test_sweep_fails_without_two_equal_passes(tmp_path, load):
+    write_sweeps(tmp_path, [[1.2] * 5] * 3)
+    write_table(tmp_path / "trim_hot.txt", {"i-sweep": load, "vout": [1.2] * len(load)})
+    with pytest.raises(MeasureError, match="two equal passes"):
+        trim_search.sweep_extremes(str(tmp_path))
+
+
 def test_sweep_fails_on_partial_load_range(tmp_path):
     write_sweeps(tmp_path, [[1.2] * 5] * 3)
-    write_table(tmp_path / "trim_hot.txt", {"i-sweep": [10e-3, 7.5e-3, 5e-3], "vout": [1.2] * 3})
+    write_table(tmp_path / "trim_hot.txt", {"i-sweep": [0, 2.5e-3, 5e-3] * 2, "vout": [1.2] * 6})
     with pytest.raises(MeasureError, match="not 0 to 10 mA"):
         trim_search.sweep_extremes(str(tmp_path))
 
