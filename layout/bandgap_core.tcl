@@ -24,6 +24,14 @@ proc via {x y m0 m1 {w 0.62} {h 0.62}} {
     for {set k $m0} {$k < $m1} {incr k} { r via$k [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}] }
 }
 
+# Drop a small via stack
+proc cvia {x y m0 m1} {
+    for {set k $m0} {$k <= $m1} {incr k} {
+        r m$k [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    }
+    for {set k $m0} {$k < $m1} {incr k} { r via$k [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+}
+
 # Place and name an instance
 proc place {cell x y name} {
     box values [g $x] [g $y] [g $x] [g $y]
@@ -95,6 +103,11 @@ set r1 [dev rhigh w 10 l 73 bar 0 guard 0]
 set r2 [dev rhigh w 2 l 39.2 bar 0 guard 0]
 set rl [dev rhigh w 2 l 30 bar 0 guard 0]
 set rs [dev rhigh w 1 l 47 bar 0 guard 0]
+set rta [dev rhigh w 1 l 18.94 bar 0 guard 0]
+set rtb [dev rhigh w 1 l 4.4 bar 0 guard 0]
+set rf [dev rhigh w 1 l 2.1 bar 0 guard 0]
+set swt [dev sg13_hv_nmos w 0.3 l 0.45 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0]
+set swb [dev sg13_hv_nmos w 0.3 l 0.45 nf 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1]
 set c30 [dev cap_cmim w 30 l 30]
 set c26 [dev cap_cmim w 26 l 26]
 load bandgap_core
@@ -268,21 +281,26 @@ rise VSS $x [expr {$YR+46.9}]
 
 # Divider string
 # Match RS1..RS43 (1u x 47u, VSS to VBG) to one another in one row of equal segments, with
-# VREF between RS27 and RS28 and ST15 to M14. Dummies on VSS close the row and a p-tap ring
-# surrounds it.
+# ST15 to M14. The trim pieces RTA and RTB stand in the columns of RS27 and RS28, each with
+# its lower head on the row's link. Dummies on VSS close the row and a p-tap ring surrounds it.
 set YS 70.0
 set XS [expr {$xre + 3.0}]
 proc sx {i} { global XS; expr {$XS + 3.0 + 2.0 * $i} }
 set hts [expr {$YS+23.74}]; set hbs [expr {$YS-23.74}]
+set hta [expr {$hbs+2*9.71}]; set htb [expr {$hbs+2*2.44}]
 
 # Place the segments and link them on Metal1
 for {set i 0} {$i <= 44} {incr i} {
     set x [sx $i]
-    place $rs $x $YS [expr {$i == 0 || $i == 44 ? "RSD_$i" : "RS$i"}]
+    switch $i {
+        27 { place $rta $x [expr {$hbs+9.71}] RTA }
+        28 { place $rtb $x [expr {$hbs+2.44}] RTB }
+        default { place $rs $x $YS [expr {$i == 0 || $i == 44 ? "RSD_$i" : "RS$i"}] }
+    }
     if {$i == 0 || $i == 44} {
         r m1 [expr {$x-0.3}] $hts [expr {$x+0.3}] [expr {$YS+25.7}]
         r m1 [expr {$x-0.3}] [expr {$YS-25.7}] [expr {$x+0.3}] $hbs
-    } elseif {$i < 43} {
+    } elseif {$i < 43 && $i != 27} {
         set y [expr {$i % 2 ? $hts : $hbs}]
         r m1 [expr {$x-0.48}] [expr {$y-0.145}] [expr {[sx [expr {$i+1}]]+0.48}] [expr {$y+0.145}]
     }
@@ -290,7 +308,7 @@ for {set i 0} {$i <= 44} {incr i} {
 r m1 [expr {[sx 1]-0.3}] [expr {$YS-25.7}] [expr {[sx 1]+0.3}] $hbs    ;# RS1 to VSS
 
 # Rise from the taps
-foreach {i net} {15 ST15 27 VREF 43 VBG} {
+foreach {i net} {15 ST15 43 VBG} {
     set x [sx $i]
     r m2 [expr {$x-0.43}] $hts [expr {$x+0.43}] [expr {$YS+24.6}]
     via $x [expr {$YS+24.6}] 2 4
@@ -302,6 +320,112 @@ ring psubdiff $XS [expr {$YS-26.41}] [expr {[sx 44]+0.7+1.5+0.8}] [expr {$YS+26.
 set x [expr {[sx 0]+10.0}]
 via $x [expr {$YS+26.01}] 1 4
 rise VSS $x [expr {$YS+26.01}]
+
+# Fine string
+# Match RF1..RF32 (1u x 2.1u, FS0 to the top of RTB) in a second row inside the string's ring,
+# on the pitch and width of the coarse units, with a dummy on VSS at each end. Segment k lies
+# between FS(k-1) and FSk, and each node leaves on Metal2 up the gap to the right of its
+# column. The row's ends reach RTA and RTB on one Metal3 track over the ring's middle strip.
+set YF [expr {$YS+29.6}]
+set htf [expr {$YF+1.29}]; set hbf [expr {$YF-1.29}]
+set YT [expr {$YS+26.0}]
+proc fx {j} { sx [expr {$j + 11}] }
+proc gap {j} { expr {[fx $j] + 1.0} }
+
+# Place the segments and link them on Metal2
+for {set j 0} {$j <= 33} {incr j} {
+    set x [fx $j]
+    place $rf $x $YF [expr {$j == 0 || $j == 33 ? "RFD_$j" : "RF$j"}]
+    if {$j == 0 || $j == 33} {
+        r m1 [expr {$x-0.3}] $htf [expr {$x+0.3}] [expr {$YF+3.2}]
+        r m1 [expr {$x-0.3}] [expr {$YS+26.3}] [expr {$x+0.3}] $hbf
+    } elseif {$j < 32} {
+        set y [expr {$j % 2 ? $htf : $hbf}]
+        r m2 [expr {$x-0.43}] [expr {$y-0.185}] [expr {[fx [expr {$j+1}]]+0.43}] [expr {$y+0.185}]
+    }
+}
+
+# Join the row's ends to the trim pieces
+foreach {j end top} [list 1 0 $hta 32 32 $htb] {
+    set xe [gap $end]; set xt [sx [expr {$end ? 28 : 27}]]
+    r m2 [expr {min([fx $j],$xe)-0.15}] [expr {$hbf-0.185}] [expr {max([fx $j],$xe)+0.15}] [expr {$hbf+0.185}]
+    r m2 [expr {$xe-0.15}] [expr {$YT-0.15}] [expr {$xe+0.15}] $hbf
+    r m2 [expr {$xt-0.15}] $top [expr {$xt+0.15}] [expr {$YT+0.15}]
+    cvia $xe $YT 2 3
+    cvia $xt $YT 2 3
+    r m3 [expr {min($xe,$xt)-0.15}] [expr {$YT-0.15}] [expr {max($xe,$xt)+0.15}] [expr {$YT+0.15}]
+}
+
+# Ring the row
+ring psubdiff [expr {[fx 0]-3.0}] [expr {$YS+25.61}] [expr {[sx 44]+3.0}] [expr {$YF+3.96}]
+
+# Selector tree
+# Five rows of switches, SEL0 next to the string. In each row the even switch of a pair
+# passes while its bit is 0 (gate on SELN, contact below) and the odd one while it is 1
+# (gate on SEL, contact above). Sources and drains leave on Metal2 on the side away from
+# their gate contact, and each row's outputs pair up on a Metal3 track above it. The
+# switches are 0.3u x 0.45u, the smallest hv device, for the least charge and leakage.
+set YR1 [expr {$YF+6.0}]
+set PR 4.6
+set xl [expr {[gap 0]-3.0}]; set xr [expr {[gap 31]+3.0}]
+
+# Place one switch with its source at xs
+proc switch_at {level index xs y} {
+    global swt swb
+    set cx [expr {$xs-0.415}]
+    set odd [expr {$index % 2}]
+    place [expr {$odd ? $swt : $swb}] $cx $y MT${level}_$index
+    set s [expr {$odd ? -1 : 1}]
+    set yv [expr {$y+0.5*$s}]
+    foreach xc [list $xs [expr {$xs-0.83}]] {
+        r m1 [expr {$xc-0.13}] [expr {min($y+0.015*$s,$yv)}] [expr {$xc+0.13}] [expr {max($y+0.015*$s,$yv)}]
+        cvia $xc $yv 1 2
+    }
+    r m1 [expr {$cx-0.13}] [expr {$y-0.2*$s}] [expr {$cx+0.13}] [expr {$y-1.33*$s}]
+    return $yv
+}
+
+# Place the rows and their tracks
+for {set k 0} {$k < 32} {incr k} { set tin($k) [gap $k] }
+set drops {}
+for {set level 1} {$level <= 5} {incr level} {
+    set y [expr {$YR1+($level-1)*$PR}]
+    set yt [expr {$y+2.3}]
+    set switches [expr {32 >> ($level-1)}]
+    for {set k 0} {$k < $switches} {incr k} {
+        set yv [switch_at $level $k $tin($k) $y]
+        set tout($k) [expr {$tin($k)-0.83}]
+        if {$level == 1} {
+            r m2 [expr {$tin($k)-0.15}] [expr {$k % 2 ? $htf : $hbf}] [expr {$tin($k)+0.15}] $yv
+            label FS$k center m2
+        } else {
+            r m2 [expr {$tin($k)-0.15}] $ylast [expr {$tin($k)+0.15}] $yv
+        }
+        r m2 [expr {$tout($k)-0.15}] $yv [expr {$tout($k)+0.15}] $yt
+        cvia $tout($k) $yt 2 3
+    }
+    for {set k 0} {$k < $switches} {incr k 2} {
+        set k1 [expr {$k+1}]
+        r m3 [expr {$tout($k)-0.15}] [expr {$yt-0.15}] [expr {$tout($k1)+0.15}] [expr {$yt+0.15}]
+        set tin([expr {$k/2}]) [expr {($tout($k)+$tout($k1))/2.0}]
+    }
+    for {set k 0} {$k < $switches/2} {incr k} { if {$level < 5} { cvia $tin($k) $yt 2 3 } }
+    set ylast $yt
+    lab SELN[expr {$level-1}] m1 $xl [expr {$y-1.33}] [expr {$xl+0.6}] [expr {$y-1.07}]
+    r m1 $xl [expr {$y-1.33}] $xr [expr {$y-1.07}]
+    lab SEL[expr {$level-1}] m1 $xl [expr {$y+1.07}] [expr {$xl+0.6}] [expr {$y+1.33}]
+    r m1 $xl [expr {$y+1.07}] $xr [expr {$y+1.33}]
+}
+
+# Rise from the tree's output
+via $tin(0) $ylast 3 4
+rise VREF $tin(0) $ylast
+
+# Tie the tree's top tap strip to VSS
+set yp [expr {$ylast+1.5}]
+tap psubdiff $xl $yp $xr [expr {$yp+0.8}]
+via [expr {$xr-1.0}] [expr {$yp+0.4}] 1 2
+drop VSS [expr {$xr-1.0}] [expr {$yp+0.4}]
 
 # PMOS mirror row
 # Match the nine 8u/8u legs M1A..M1D (VP), M2 (VN), M3 (VBG), M4 (NB), M5 (IB1) and M6 (IB2)
