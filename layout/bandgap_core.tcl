@@ -322,9 +322,9 @@ via $x [expr {$YS+26.01}] 1 4
 rise VSS $x [expr {$YS+26.01}]
 
 # Fine string
-# Match RF1..RF32 (1u x 2.1u, FS0 to the top of RTB) in a second row inside the string's ring,
-# on the pitch and width of the coarse units, with a dummy on VSS at each end. Segment k lies
-# between FS(k-1) and FSk, and each node leaves on Metal2 up the gap to the right of its
+# Match RF1..RF32 (1u x 2.1u, from the top of RTA to the top of RTB) in a second row inside
+# the string's ring, on the pitch and width of the coarse units, with a dummy on VSS at each
+# end. RFk lies above FS(k-1), and each node leaves on Metal2 up the gap to the right of its
 # column. The row's ends reach RTA and RTB on one Metal3 track over the ring's middle strip.
 set YF [expr {$YS+29.6}]
 set htf [expr {$YF+1.29}]; set hbf [expr {$YF-1.29}]
