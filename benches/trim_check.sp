@@ -4,18 +4,16 @@ POTRA trimmed output, verified at 27 C and swept over load and temperature
 .include benches/board.inc
 .temp 27
 
-* Corner supply, read back in the control block
+* Corner supply and temperature, read back in the control block
 vcorner corner 0 dc {vdd}
 rcorner corner 0 1meg
+.param corner_temp=27
+.csparam sweep_temp={corner_temp}
 
 ven ensrc 0 dc 3.3
 ren ensrc en 1k
 xdut vin 0 en vout trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 potra_trim
 iload vout 0 dc 5m
-
-* Pass counter for sweeps that run twice
-vpass pass 0 dc 0
-rpass pass 0 1meg
 
 * Code pins, each held at VOUT or VSS as the register's outputs would be
 rup0 vout trim0 {rup0}
@@ -46,63 +44,55 @@ set noaskquit
 
 * Verify the code at the search's conditions
 alter vsup dc=3.3
-* Take the point one load step after the transient, as the search does
-optran 0 0 0 200n 70u 10u
+* Reach the point by load steps, as the search does
+optran 0 0 0 50n 30u 10u
 option rshunt=1e12
-dc iload 6m 5m -1m
-let vout = v(vout)[1]
-let corner_vdd = v(corner)[1]
-let fs0 = v(xdut.xcore.xbg.xopen.xcore.fs0)[1]
-let fs1 = v(xdut.xcore.xbg.xopen.xcore.fs1)[1]
-let fs2 = v(xdut.xcore.xbg.xopen.xcore.fs2)[1]
-let fs3 = v(xdut.xcore.xbg.xopen.xcore.fs3)[1]
-let fs4 = v(xdut.xcore.xbg.xopen.xcore.fs4)[1]
-let fs5 = v(xdut.xcore.xbg.xopen.xcore.fs5)[1]
-let fs6 = v(xdut.xcore.xbg.xopen.xcore.fs6)[1]
-let fs7 = v(xdut.xcore.xbg.xopen.xcore.fs7)[1]
-let fs8 = v(xdut.xcore.xbg.xopen.xcore.fs8)[1]
-let fs9 = v(xdut.xcore.xbg.xopen.xcore.fs9)[1]
-let fs10 = v(xdut.xcore.xbg.xopen.xcore.fs10)[1]
-let fs11 = v(xdut.xcore.xbg.xopen.xcore.fs11)[1]
-let fs12 = v(xdut.xcore.xbg.xopen.xcore.fs12)[1]
-let fs13 = v(xdut.xcore.xbg.xopen.xcore.fs13)[1]
-let fs14 = v(xdut.xcore.xbg.xopen.xcore.fs14)[1]
-let fs15 = v(xdut.xcore.xbg.xopen.xcore.fs15)[1]
-let fs16 = v(xdut.xcore.xbg.xopen.xcore.fs16)[1]
-let fs17 = v(xdut.xcore.xbg.xopen.xcore.fs17)[1]
-let fs18 = v(xdut.xcore.xbg.xopen.xcore.fs18)[1]
-let fs19 = v(xdut.xcore.xbg.xopen.xcore.fs19)[1]
-let fs20 = v(xdut.xcore.xbg.xopen.xcore.fs20)[1]
-let fs21 = v(xdut.xcore.xbg.xopen.xcore.fs21)[1]
-let fs22 = v(xdut.xcore.xbg.xopen.xcore.fs22)[1]
-let fs23 = v(xdut.xcore.xbg.xopen.xcore.fs23)[1]
-let fs24 = v(xdut.xcore.xbg.xopen.xcore.fs24)[1]
-let fs25 = v(xdut.xcore.xbg.xopen.xcore.fs25)[1]
-let fs26 = v(xdut.xcore.xbg.xopen.xcore.fs26)[1]
-let fs27 = v(xdut.xcore.xbg.xopen.xcore.fs27)[1]
-let fs28 = v(xdut.xcore.xbg.xopen.xcore.fs28)[1]
-let fs29 = v(xdut.xcore.xbg.xopen.xcore.fs29)[1]
-let fs30 = v(xdut.xcore.xbg.xopen.xcore.fs30)[1]
-let fs31 = v(xdut.xcore.xbg.xopen.xcore.fs31)[1]
+dc iload 0 5m 2.5m
+let vout = v(vout)[2]
+let corner_vdd = v(corner)[2]
+let fs0 = v(xdut.xcore.xbg.xopen.xcore.fs0)[2]
+let fs1 = v(xdut.xcore.xbg.xopen.xcore.fs1)[2]
+let fs2 = v(xdut.xcore.xbg.xopen.xcore.fs2)[2]
+let fs3 = v(xdut.xcore.xbg.xopen.xcore.fs3)[2]
+let fs4 = v(xdut.xcore.xbg.xopen.xcore.fs4)[2]
+let fs5 = v(xdut.xcore.xbg.xopen.xcore.fs5)[2]
+let fs6 = v(xdut.xcore.xbg.xopen.xcore.fs6)[2]
+let fs7 = v(xdut.xcore.xbg.xopen.xcore.fs7)[2]
+let fs8 = v(xdut.xcore.xbg.xopen.xcore.fs8)[2]
+let fs9 = v(xdut.xcore.xbg.xopen.xcore.fs9)[2]
+let fs10 = v(xdut.xcore.xbg.xopen.xcore.fs10)[2]
+let fs11 = v(xdut.xcore.xbg.xopen.xcore.fs11)[2]
+let fs12 = v(xdut.xcore.xbg.xopen.xcore.fs12)[2]
+let fs13 = v(xdut.xcore.xbg.xopen.xcore.fs13)[2]
+let fs14 = v(xdut.xcore.xbg.xopen.xcore.fs14)[2]
+let fs15 = v(xdut.xcore.xbg.xopen.xcore.fs15)[2]
+let fs16 = v(xdut.xcore.xbg.xopen.xcore.fs16)[2]
+let fs17 = v(xdut.xcore.xbg.xopen.xcore.fs17)[2]
+let fs18 = v(xdut.xcore.xbg.xopen.xcore.fs18)[2]
+let fs19 = v(xdut.xcore.xbg.xopen.xcore.fs19)[2]
+let fs20 = v(xdut.xcore.xbg.xopen.xcore.fs20)[2]
+let fs21 = v(xdut.xcore.xbg.xopen.xcore.fs21)[2]
+let fs22 = v(xdut.xcore.xbg.xopen.xcore.fs22)[2]
+let fs23 = v(xdut.xcore.xbg.xopen.xcore.fs23)[2]
+let fs24 = v(xdut.xcore.xbg.xopen.xcore.fs24)[2]
+let fs25 = v(xdut.xcore.xbg.xopen.xcore.fs25)[2]
+let fs26 = v(xdut.xcore.xbg.xopen.xcore.fs26)[2]
+let fs27 = v(xdut.xcore.xbg.xopen.xcore.fs27)[2]
+let fs28 = v(xdut.xcore.xbg.xopen.xcore.fs28)[2]
+let fs29 = v(xdut.xcore.xbg.xopen.xcore.fs29)[2]
+let fs30 = v(xdut.xcore.xbg.xopen.xcore.fs30)[2]
+let fs31 = v(xdut.xcore.xbg.xopen.xcore.fs31)[2]
 print vout > verify_op.txt
 print fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15 fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30 fs31 > verify_fine.txt
 
-* Sweep the load at the corner's supply and three temperatures. Each sweep
-* runs twice from no load, and only its second pass, which starts one load
-* step after the first pass's end, is read.
+* Sweep the load up at the corner's supply and temperature. Its first point
+* is the transient's end, which at no load lies within 0.2 mV of the settled
+* state.
 alter vsup dc=$&corner_vdd
 alter ven dc=$&corner_vdd
-option temp=-40
-dc iload 0 10m 2.5m vpass 0 1 1
+option temp=$&sweep_temp
+dc iload 0 10m 2.5m
 let vout = v(vout)
-wrdata trim_cold.txt vout
-option temp=27
-dc iload 0 10m 2.5m vpass 0 1 1
-let vout = v(vout)
-wrdata trim_room.txt vout
-option temp=85
-dc iload 0 10m 2.5m vpass 0 1 1
-let vout = v(vout)
-wrdata trim_hot.txt vout
+wrdata trim_sweep.txt vout
 .endc
 .end

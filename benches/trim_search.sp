@@ -39,50 +39,50 @@ set noaskquit
 * Hold the search's supply whatever the corner's
 alter vsup dc=3.3
 
-* Find the operating point by a transient from zero, because the bandgap also
-* has a zero-current solution. The transient runs past the filter's handover
-* at every corner but ends with VREF still on the filter's charge, which
-* leakage moves over milliseconds. The point at 5 mA is therefore taken one
-* load step later, where Newton's method reaches the state long after a wake.
-optran 0 0 0 200n 70u 10u
+* Find the operating point by a transient from zero at no load, because the
+* bandgap also has a zero-current solution. The transient ends with VREF
+* still on the filter's charge, which leakage moves over milliseconds, so the
+* point at 5 mA is reached by load steps, where Newton's method finds the
+* state long after a wake.
+optran 0 0 0 50n 30u 10u
 option rshunt=1e12
-dc iload 6m 5m -1m
+dc iload 0 5m 2.5m
 
 * Output, divider tap and every fine-string node
-let vout = v(vout)[1]
-let vfb = v(xdut.vfb)[1]
-let fs0 = v(xdut.xcore.xbg.xopen.xcore.fs0)[1]
-let fs1 = v(xdut.xcore.xbg.xopen.xcore.fs1)[1]
-let fs2 = v(xdut.xcore.xbg.xopen.xcore.fs2)[1]
-let fs3 = v(xdut.xcore.xbg.xopen.xcore.fs3)[1]
-let fs4 = v(xdut.xcore.xbg.xopen.xcore.fs4)[1]
-let fs5 = v(xdut.xcore.xbg.xopen.xcore.fs5)[1]
-let fs6 = v(xdut.xcore.xbg.xopen.xcore.fs6)[1]
-let fs7 = v(xdut.xcore.xbg.xopen.xcore.fs7)[1]
-let fs8 = v(xdut.xcore.xbg.xopen.xcore.fs8)[1]
-let fs9 = v(xdut.xcore.xbg.xopen.xcore.fs9)[1]
-let fs10 = v(xdut.xcore.xbg.xopen.xcore.fs10)[1]
-let fs11 = v(xdut.xcore.xbg.xopen.xcore.fs11)[1]
-let fs12 = v(xdut.xcore.xbg.xopen.xcore.fs12)[1]
-let fs13 = v(xdut.xcore.xbg.xopen.xcore.fs13)[1]
-let fs14 = v(xdut.xcore.xbg.xopen.xcore.fs14)[1]
-let fs15 = v(xdut.xcore.xbg.xopen.xcore.fs15)[1]
-let fs16 = v(xdut.xcore.xbg.xopen.xcore.fs16)[1]
-let fs17 = v(xdut.xcore.xbg.xopen.xcore.fs17)[1]
-let fs18 = v(xdut.xcore.xbg.xopen.xcore.fs18)[1]
-let fs19 = v(xdut.xcore.xbg.xopen.xcore.fs19)[1]
-let fs20 = v(xdut.xcore.xbg.xopen.xcore.fs20)[1]
-let fs21 = v(xdut.xcore.xbg.xopen.xcore.fs21)[1]
-let fs22 = v(xdut.xcore.xbg.xopen.xcore.fs22)[1]
-let fs23 = v(xdut.xcore.xbg.xopen.xcore.fs23)[1]
-let fs24 = v(xdut.xcore.xbg.xopen.xcore.fs24)[1]
-let fs25 = v(xdut.xcore.xbg.xopen.xcore.fs25)[1]
-let fs26 = v(xdut.xcore.xbg.xopen.xcore.fs26)[1]
-let fs27 = v(xdut.xcore.xbg.xopen.xcore.fs27)[1]
-let fs28 = v(xdut.xcore.xbg.xopen.xcore.fs28)[1]
-let fs29 = v(xdut.xcore.xbg.xopen.xcore.fs29)[1]
-let fs30 = v(xdut.xcore.xbg.xopen.xcore.fs30)[1]
-let fs31 = v(xdut.xcore.xbg.xopen.xcore.fs31)[1]
+let vout = v(vout)[2]
+let vfb = v(xdut.vfb)[2]
+let fs0 = v(xdut.xcore.xbg.xopen.xcore.fs0)[2]
+let fs1 = v(xdut.xcore.xbg.xopen.xcore.fs1)[2]
+let fs2 = v(xdut.xcore.xbg.xopen.xcore.fs2)[2]
+let fs3 = v(xdut.xcore.xbg.xopen.xcore.fs3)[2]
+let fs4 = v(xdut.xcore.xbg.xopen.xcore.fs4)[2]
+let fs5 = v(xdut.xcore.xbg.xopen.xcore.fs5)[2]
+let fs6 = v(xdut.xcore.xbg.xopen.xcore.fs6)[2]
+let fs7 = v(xdut.xcore.xbg.xopen.xcore.fs7)[2]
+let fs8 = v(xdut.xcore.xbg.xopen.xcore.fs8)[2]
+let fs9 = v(xdut.xcore.xbg.xopen.xcore.fs9)[2]
+let fs10 = v(xdut.xcore.xbg.xopen.xcore.fs10)[2]
+let fs11 = v(xdut.xcore.xbg.xopen.xcore.fs11)[2]
+let fs12 = v(xdut.xcore.xbg.xopen.xcore.fs12)[2]
+let fs13 = v(xdut.xcore.xbg.xopen.xcore.fs13)[2]
+let fs14 = v(xdut.xcore.xbg.xopen.xcore.fs14)[2]
+let fs15 = v(xdut.xcore.xbg.xopen.xcore.fs15)[2]
+let fs16 = v(xdut.xcore.xbg.xopen.xcore.fs16)[2]
+let fs17 = v(xdut.xcore.xbg.xopen.xcore.fs17)[2]
+let fs18 = v(xdut.xcore.xbg.xopen.xcore.fs18)[2]
+let fs19 = v(xdut.xcore.xbg.xopen.xcore.fs19)[2]
+let fs20 = v(xdut.xcore.xbg.xopen.xcore.fs20)[2]
+let fs21 = v(xdut.xcore.xbg.xopen.xcore.fs21)[2]
+let fs22 = v(xdut.xcore.xbg.xopen.xcore.fs22)[2]
+let fs23 = v(xdut.xcore.xbg.xopen.xcore.fs23)[2]
+let fs24 = v(xdut.xcore.xbg.xopen.xcore.fs24)[2]
+let fs25 = v(xdut.xcore.xbg.xopen.xcore.fs25)[2]
+let fs26 = v(xdut.xcore.xbg.xopen.xcore.fs26)[2]
+let fs27 = v(xdut.xcore.xbg.xopen.xcore.fs27)[2]
+let fs28 = v(xdut.xcore.xbg.xopen.xcore.fs28)[2]
+let fs29 = v(xdut.xcore.xbg.xopen.xcore.fs29)[2]
+let fs30 = v(xdut.xcore.xbg.xopen.xcore.fs30)[2]
+let fs31 = v(xdut.xcore.xbg.xopen.xcore.fs31)[2]
 print vout vfb > search_op.txt
 print fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15 fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30 fs31 > search_fine.txt
 .endc

@@ -103,8 +103,8 @@ set r1 [dev rhigh w 10 l 73 bar 0 guard 0]
 set r2 [dev rhigh w 2 l 39.2 bar 0 guard 0]
 set rl [dev rhigh w 2 l 30 bar 0 guard 0]
 set rs [dev rhigh w 1 l 47 bar 0 guard 0]
-set rta [dev rhigh w 1 l 18.94 bar 0 guard 0]
-set rtb [dev rhigh w 1 l 4.4 bar 0 guard 0]
+set rta [dev rhigh w 1 l 22.84 bar 0 guard 0]
+set rtb [dev rhigh w 1 l 0.5 bar 0 guard 0]
 set rf [dev rhigh w 1 l 2.1 bar 0 guard 0]
 set swt [dev sg13_hv_nmos w 0.3 l 0.45 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0]
 set swb [dev sg13_hv_nmos w 0.3 l 0.45 nf 1 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1]
@@ -287,14 +287,14 @@ set YS 70.0
 set XS [expr {$xre + 3.0}]
 proc sx {i} { global XS; expr {$XS + 3.0 + 2.0 * $i} }
 set hts [expr {$YS+23.74}]; set hbs [expr {$YS-23.74}]
-set hta [expr {$hbs+2*9.71}]; set htb [expr {$hbs+2*2.44}]
+set hta [expr {$hbs+2*11.66}]; set htb [expr {$hbs+2*0.49}]
 
 # Place the segments and link them on Metal1
 for {set i 0} {$i <= 44} {incr i} {
     set x [sx $i]
     switch $i {
-        27 { place $rta $x [expr {$hbs+9.71}] RTA }
-        28 { place $rtb $x [expr {$hbs+2.44}] RTB }
+        27 { place $rta $x [expr {$hbs+11.66}] RTA }
+        28 { place $rtb $x [expr {$hbs+0.49}] RTB }
         default { place $rs $x $YS [expr {$i == 0 || $i == 44 ? "RSD_$i" : "RS$i"}] }
     }
     if {$i == 0 || $i == 44} {

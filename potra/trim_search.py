@@ -17,7 +17,6 @@ PRESET_CODE = 16
 PIN_ON, PIN_OFF = 1e3, 1e12
 # The fine string must read the same in both runs, or they did not simulate one die.
 SAME_DIE = 0.5e-3
-SWEEPS = (("cold", "trim_cold.txt"), ("room", "trim_room.txt"), ("hot", "trim_hot.txt"))
 FULL_LOAD = 10e-3
 
 
@@ -52,29 +51,16 @@ def choose_code(predicted, target=TARGET):
     return int(np.argmin(np.abs(np.asarray(predicted) - target)))
 
 
-def second_pass(path, load, vout):
-    """The second of two equal passes, whose first point starts from a settled one."""
-    half = load.size // 2
-    if load.size < 4 or load.size % 2 or not np.allclose(load[:half], load[half:], rtol=1e-6, atol=1e-9):
-        raise MeasureError(f"{path}: not two equal passes of the load sweep")
-    return load[half:], vout[half:]
+def sweep_extremes(path):
+    """Lowest and highest output of the load sweep."""
+    load, vout = columns(read_table(path), ("i-sweep", "vout"), path)
+    if load.min() > 1e-9 or load.max() < FULL_LOAD * (1 - 1e-6):
+        raise MeasureError(f"{path}: sweep covers {load.min() * 1e3:g} to {load.max() * 1e3:g} mA,"
+                           " not 0 to 10 mA")
+    return float(vout.min()), float(vout.max())
 
 
-def sweep_extremes(directory):
-    """Lowest and highest output of each temperature's load sweep."""
-    lows, highs = {}, {}
-    for name, file_name in SWEEPS:
-        path = os.path.join(directory, file_name)
-        load, vout = columns(read_table(path), ("i-sweep", "vout"), path)
-        load, vout = second_pass(path, load, vout)
-        if load.min() > 1e-9 or load.max() < FULL_LOAD * (1 - 1e-6):
-            raise MeasureError(f"{path}: sweep covers {load.min() * 1e3:g} to {load.max() * 1e3:g} mA,"
-                               " not 0 to 10 mA")
-        lows[name], highs[name] = float(vout.min()), float(vout.max())
-    return lows, highs
-
-
-def run(directory, header, netlist):
+def run(directory, header, netlist, temperature):
     # Find the code from one operating point at code 16
     simulate("trim_search", directory, header, netlist, pin_resistors(PRESET_CODE))
     vout = read_value(os.path.join(directory, "search_op.txt"), "vout")
@@ -86,12 +72,12 @@ def run(directory, header, netlist):
           file=sys.stderr)
 
     # Verify it and sweep load and temperature
-    simulate("trim_check", directory, header, netlist, pin_resistors(code))
+    simulate("trim_check", directory, header, netlist, {**pin_resistors(code), "corner_temp": temperature})
     verified = read_value(os.path.join(directory, "verify_op.txt"), "vout")
     moved = np.abs(read_fine(os.path.join(directory, "verify_fine.txt")) - fine).max()
     if moved > SAME_DIE:
         raise MeasureError(f"fine string moved by {moved * 1e3:.2f} mV between the two runs")
-    lows, highs = sweep_extremes(directory)
+    low, high = sweep_extremes(os.path.join(directory, "trim_sweep.txt"))
 
     figures = {
         "code": float(code),
@@ -100,12 +86,9 @@ def run(directory, header, netlist):
         "verified_v": verified,
         "verify_error_mv": (verified - predicted[code]) * 1e3,
         "step_mv": float((predicted[-1] - predicted[0]) / (CODES - 1) * 1e3),
-        "vout_low": min(lows.values()),
-        "vout_high": max(highs.values()),
+        "vout_low": low,
+        "vout_high": high,
     }
-    for name in lows:
-        figures[f"vout_low_{name}"] = lows[name]
-        figures[f"vout_high_{name}"] = highs[name]
 
     # Keep the figures beside the tables for the mismatch record
     figures = {name: float(value) for name, value in figures.items()}
@@ -119,11 +102,15 @@ def main():
         directory = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
+        temperature = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as error:
         print(f"trim_search: {error.args[0]} is not set", file=sys.stderr)
         return 2
+    except ValueError:
+        print(f"trim_search: SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']} is not a number", file=sys.stderr)
+        return 2
     try:
-        figures = run(directory, header, netlist)
+        figures = run(directory, header, netlist, temperature)
     except (SimulationError, MeasureError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1

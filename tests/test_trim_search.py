@@ -67,52 +67,28 @@ def test_predict_fails_on_unordered_string():
         trim_search.predict(1.19, 0.595, fine)
 
 
-# Load sweeps
+# Load sweep
 
-def write_sweeps(directory, values):
-    # Two passes, the first starting from the transient's end
-    for (name, file_name), vout in zip(trim_search.SWEEPS, values):
-        write_table(directory / file_name, {"i-sweep": [0, 2.5e-3, 5e-3, 7.5e-3, 10e-3] * 2,
-                                            "vout": [1.3] * 5 + list(vout)})
+def write_sweep(path, load, vout):
+    write_table(path, {"i-sweep": load, "vout": vout})
+    return str(path)
 
 
-def test_sweep_extremes_per_temperature(tmp_path):
-    write_sweeps(tmp_path, [[1.190, 1.192, 1.194, 1.196, 1.198],
-                            [1.205, 1.203, 1.201, 1.199, 1.197],
-                            [1.185, 1.186, 1.187, 1.210, 1.188]])
-    lows, highs = trim_search.sweep_extremes(str(tmp_path))
-    assert lows == {"cold": 1.190, "room": 1.197, "hot": 1.185}
-    assert highs == {"cold": 1.198, "room": 1.205, "hot": 1.210}
-
-
-def test_sweep_reads_second_pass_only(tmp_path):
-    write_sweeps(tmp_path, [[1.2] * 5] * 3)
-    write_table(tmp_path / "trim_room.txt", {"i-sweep": [0, 5e-3, 10e-3] * 2,
-                                             "vout": [1.1, 1.2, 1.25, 1.21, 1.2, 1.19]})
-    lows, highs = trim_search.sweep_extremes(str(tmp_path))
-    assert (lows["room"], highs["room"]) == (1.19, 1.21)
-
-
-@pytest.mark.parametrize("load", [[0, 5e-3, 10e-3, 0, 5e-3], [0, 5e-3, 10e-3, 10e-3, 5e-3, 0]])
-def test_sweep_fails_without_two_equal_passes(tmp_path, load):
-    write_sweeps(tmp_path, [[1.2] * 5] * 3)
-    write_table(tmp_path / "trim_hot.txt", {"i-sweep": load, "vout": [1.2] * len(load)})
-    with pytest.raises(MeasureError, match="two equal passes"):
-        trim_search.sweep_extremes(str(tmp_path))
+@pytest.mark.parametrize("vout", [[1.205, 1.201, 1.199, 1.196, 1.193], [1.193, 1.196, 1.199, 1.201, 1.205]])
+def test_sweep_extremes(tmp_path, vout):
+    path = write_sweep(tmp_path / "trim_sweep.txt", [0, 2.5e-3, 5e-3, 7.5e-3, 10e-3], vout)
+    assert trim_search.sweep_extremes(path) == (1.193, 1.205)
 
 
 def test_sweep_fails_on_partial_load_range(tmp_path):
-    write_sweeps(tmp_path, [[1.2] * 5] * 3)
-    write_table(tmp_path / "trim_hot.txt", {"i-sweep": [0, 2.5e-3, 5e-3] * 2, "vout": [1.2] * 6})
+    path = write_sweep(tmp_path / "trim_sweep.txt", [0, 2.5e-3, 5e-3], [1.2] * 3)
     with pytest.raises(MeasureError, match="not 0 to 10 mA"):
-        trim_search.sweep_extremes(str(tmp_path))
+        trim_search.sweep_extremes(path)
 
 
 def test_sweep_fails_on_missing_file(tmp_path):
-    write_sweeps(tmp_path, [[1.2] * 5] * 3)
-    (tmp_path / "trim_room.txt").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
-        trim_search.sweep_extremes(str(tmp_path))
+        trim_search.sweep_extremes(str(tmp_path / "trim_sweep.txt"))
 
 
 def test_fine_reader_fails_on_missing_node(tmp_path):
@@ -128,6 +104,14 @@ def test_command_fails_without_environment(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert trim_search.main() != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_command_fails_on_garbled_temperature(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    assert trim_search.main() != 0
+    assert "not a number" in capsys.readouterr().err
 
 
 # Mismatch record

@@ -37,11 +37,12 @@ BREAKER_TAP = 15
 # Fine string in place of units 27 and 28
 # rhigh of 1u width is 160 ohm plus 1478 ohm per um at tt, ends included. The
 # 32 segments make 1.5 units, so one code is about 1 mV at VREF. The two trim
-# pieces make up the other half unit and put FS16 at 27.154 units from VSS,
-# which gives 1.200 V at 5 mA, 3.3 V and 27 C.
+# pieces make up the other half unit and put FS16 at 27.237 units from VSS,
+# which gives 1.200 V at 5 mA, 3.3 V and 27 C once leakage has settled VREF.
+# RTB is at the kit's shortest rhigh.
 FINE_FIRST, FINE_LAST = 27, 28
 FINE_SEGMENTS, FINE_L = 32, "2.1u"
-TRIM_LOW_L, TRIM_HIGH_L = "18.94u", "4.4u"
+TRIM_LOW_L, TRIM_HIGH_L = "22.84u", "0.5u"
 TREE_LEVELS = 5
 SWITCH_W, SWITCH_L = "0.3u", "0.45u"
 
@@ -185,8 +186,8 @@ def build():
 
     # Trim pieces and fine string, FS0 lowest
     low, high = string_node(FINE_FIRST - 1), string_node(FINE_LAST)
-    sheet.rhigh("RTA", 7100, -1200, STRING_W, TRIM_LOW_L, "FS0", low, "0.404 unit, sets the code 16 point")
-    sheet.rhigh("RTB", 7100, -1100, STRING_W, TRIM_HIGH_L, high, "FST", "0.096 unit, makes up two units")
+    sheet.rhigh("RTA", 7100, -1200, STRING_W, TRIM_LOW_L, "FS0", low, "0.487 unit, sets the code 16 point")
+    sheet.rhigh("RTB", 7100, -1100, STRING_W, TRIM_HIGH_L, high, "FST", "0.013 unit, makes up two units")
     for index in range(FINE_SEGMENTS):
         upper = "FST" if index == FINE_SEGMENTS - 1 else f"FS{index + 1}"
         sheet.rhigh(f"RF{index + 1}", 7400 + 300 * (index // 11), -1200 + 100 * (index % 11),
