@@ -16,6 +16,11 @@ set wr_singlescale
 * has a zero-current solution.
 optran 0 0 0 50n 100u 20u
 
+* Give every node a 1 Tohm shunt, because an npn13G2's inner emitter node can
+* float in the operating-point transient and stop it on a singular matrix.
+* Its noise current is about 0.1 fA per root hertz, far below any device's.
+option rshunt=1e12
+
 alter vsup acmag=1
 noise v(vout) vsup dec 20 10 100k
 setplot noise1

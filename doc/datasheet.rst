@@ -8,8 +8,9 @@ when EN rises it is in regulation within about 16 us at every corner. Its bandga
 reference and the reference's three-transistor start-up are part of the IP,
 so you need no external reference, bias or power-on-reset to use it.
 
-Every device is one of the kit's sg13_hv MOS transistors, npn13G2 bipolars,
-rhigh resistors or MIM capacitors. The bandgap core, its OTA and its start-up
+Every device of the hard macro is one of the kit's sg13_hv MOS transistors,
+npn13G2 bipolars, rhigh resistors or MIM capacitors. The trim register that
+comes with it is logic for your core domain (see Trim). The bandgap core, its OTA and its start-up
 are drawn in Magic, pass DRC and LVS, and every figure below is simulated with
 those three blocks extracted from their layout.
 
@@ -67,6 +68,15 @@ Pins
    * - VOUT
      - 1.2 V, 0 to 10 mA
      - Regulated output. It needs the output capacitor below.
+   * - TRIM0 to TRIM4
+     - 0 V or VOUT
+     - Trim code from the trim register, bit 0 the smallest step.
+   * - TRIMN0 to TRIMN4
+     - 0 V or VOUT
+     - Complement of the trim code.
+
+The trim pins belong to the trimmed top level (``potra_trim``). With both
+inputs of every bit low, POTRA runs at code 16.
 
 Using POTRA
 -----------
@@ -108,6 +118,63 @@ Load
    POTRA sources 0 to 10 mA. It has no current limit and no output discharge
    in shutdown, so keep the load within the range and expect VOUT to decay
    through the load once EN falls.
+
+Trim
+----
+
+A five-bit code moves VREF by 1.04 mV a step and VOUT by 2.08 mV, and code 16
+gives 1.200 V at 5 mA, 3.3 V and 27 C at the typical corner. Every start
+begins at code 16. The code for your die is found once at test: measure VOUT
+at 27 C, 3.3 V and 5 mA at code 16, and take the code whose step count brings
+it nearest 1.200 V.
+
+POTRA comes with the trim register, a small block of synthesisable logic
+(``rtl/trim_register.sv``) that you place in the core domain, powered from
+VOUT, on your bus:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - Bus clock, up to 50 MHz.
+   * - rst_n
+     - in
+     - Asynchronous reset, held low until VOUT is in regulation.
+   * - we, wdata[7:0]
+     - in
+     - Write strobe and data, sampled on the rising clock edge.
+   * - rdata[7:0]
+     - out
+     - {locked, armed, 1'b0, code[4:0]}.
+   * - code[4:0], code_n[4:0]
+     - out
+     - To TRIM0 to TRIM4 and TRIMN0 to TRIMN4.
+
+After reset the code is 16, unlocked and disarmed. Write the key 8'hA5 to arm
+the register, then write the code in wdata[4:0]. That write loads the code and
+locks the register, and no later write changes it until the next reset. Any
+other value written while armed disarms it. A write sequence after the
+microcontroller's own reset is:
+
+1. Write 8'hA5.
+2. Write the die's code.
+3. Read rdata and check that bit 7 (locked) is set and bits 4 to 0 hold the
+   code.
+
+At 10 mA a written code reaches VOUT within the trim settling time in the
+table below, because a code change re-arms the reference filter's start
+buffer, which carries VREF to the new tap. At no load a downward code settles
+only as the divider's 2.8 uA discharges the output capacitor, so a step of
+20 mV takes about 0.7 ms.
+
+The trim register's standard cells are the kit's thin-oxide 1.2 V devices.
+They are the one exception to the rule that every device is sg13_hv or
+npn13G2, because the kit has no 3.3 V standard cells. They lie in your core
+domain, and the hard macro itself keeps sg13_hv and npn13G2 only.
 
 Electrical characteristics
 --------------------------
@@ -163,6 +230,13 @@ with the model's split by source.
    :alt: VREF over temperature
 
 VREF at -40 C, 27 C and 85 C at each corner, from the model's bandgap bench.
+
+.. image:: datasheet/trim.png
+   :alt: Output over trim code
+
+Output at 10 mA over the trim code at each corner, from the model with the
+fine-string nodes of its bandgap bench, and the settled output of the trim
+bench at codes 0 and 31.
 
 .. image:: datasheet/mismatch.png
    :alt: Output under mismatch, transistors and model

@@ -507,3 +507,62 @@ gate buffer followed VIN without a visible error. The reference filter now
 holds the amplifier's input on 61 pF, and the input wells sit on their tail,
 so the same step moves VOUT by at most 2.4 mV up and 4.5 mV down at 10 mA
 (ss_cold), which is what the loop itself lets through.
+
+Trim write through the reference filter
+---------------------------------------
+
+A code written to the fine string moved the tap at once, but VREF followed
+only through the filter's 44 MOhm and 61 pF, so the output would have taken
+milliseconds to reach a new code. A small cell (``trim_rearm``) now compares
+each register output with its level shifter's latch. While they disagree,
+which lasts only while the latch flips, it pulls a node low that fires a
+one-shot of about 0.45 us, and the one-shot empties the filter's timer. The
+start buffer then charges VREF to the new tap and hands over as after a wake.
+The cell draws no static current and is held off in shutdown, where ENB
+presets the shifters against a register that may still hold another code.
+
+Level shifters on a slow supply ramp
+------------------------------------
+
+A 1 ms supply ramp with EN on VIN ended with two trim bits flipped, because
+ngspice at its default truncation tolerance stepped across the supply
+monitor's release in 0.1 us and settled the held latches in their other
+state. Resolved in fine steps, the release moves the held nodes by under
+1 mV. The shifter ramp bench therefore sets ``trtol=1``. Each input device
+now sits under its enable switch rather than above it, which keeps the held
+nodes within a few millivolts at a 1.8 V supply where the old order moved
+them by up to 30 mV.
+
+Operating point of the trim search
+----------------------------------
+
+The trim search first took the output at code 16 from an operating point
+found by a transient (``optran``). That transient ends a few tens of
+microseconds after the wake, with VREF still on the filter's charge. Leakage
+on VREF behind the 44 MOhm then pulls it about 2.6 mV below the tap at tt,
+so the settled output lies 4 mV lower (1.196 V against 1.200 V at 5 mA), and
+the first point of every DC sweep carried the transient's state, up to 4 mV
+away from the next point. The search now reaches its point by load steps
+from no load, where Newton's method finds the settled state, and code 16 was
+centred on that state by lengthening the lower trim piece (RTA, 22.84 um)
+and shortening the upper one (RTB, 0.5 um, the kit's shortest). This leakage
+is also a likely cause of the output's slow drift after a wake, which was
+first put down to the soft-start. At light load the swept output also
+depends on the sweep's direction by up to 4 mV (tt, 0 and 2.5 mA), which was
+not isolated. The trim sweep runs upward from no load, as after a wake.
+
+Register bench run time
+-----------------------
+
+The first gate-level register bench took 146 s of CPU, because a transient
+step of 20 ps also capped the largest step. With a step of 1 ns it takes
+about 24 s at each corner.
+
+Trim bench operating point
+--------------------------
+
+The first trim bench spent about three minutes at ss_cold on its operating
+point alone, before the enable edge, because with EN low the register's cells
+sit at a supply of almost 0 V, and Newton's method and its gmin and source
+stepping crawl through their floating nodes. A 1 us transient with the
+sources held (``optran``) finds the same shutdown state in about 10 s.

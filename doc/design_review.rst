@@ -336,9 +336,9 @@ built filter (``xschem/reference_filter.py``) takes the fixes below.
      - Through the filter a trim code written to the tap would reach VOUT only
        after milliseconds, against the 20 us of the trimmed bandgap's plan.
      - serious
-     - Not built yet. The trim write must re-arm the bypass when the trim is
-       built
-     - the trim rows, once built
+     - A trim write re-arms the bypass. ``trim_rearm`` sees a register output
+       that disagrees with its shifter and empties the timer
+     - ``trim_settle`` at every corner
    * - 43
      - The input devices' wells on VIN couple VIN into the filtered node at
        -49 dB, which leaves little room for the 40 dB PSRR row.
@@ -380,3 +380,89 @@ built filter (``xschem/reference_filter.py``) takes the fixes below.
      - minor
      - Stated in the datasheet
      - the datasheet
+
+Review of the trim and protection plan
+--------------------------------------
+
+The plan's trimmed bandgap and its protection and status modes were reviewed
+before they were built by one reviewer who had no part in them and was given
+the requirements and the whole plan. The reviewer worked the new sections by
+hand and with ngspice decks of single kit devices. The rows below are those
+of the trim and its budget. The protection and status modes are not built
+yet, and the rows on them are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 49
+     - A trim search of five to seven whole-regulator operating points for
+       each sample and corner costs 26 to 79 minutes on 8 cores for 30
+       samples at three corners, and a gate-level register with a
+       free-running 50 MHz clock costs about 34 s of CPU for each simulated
+       microsecond.
+     - serious
+     - One operating point at code 16 gives every fine-string node, so the
+       code follows from it, and one run verifies it. The trim bench clocks
+       the register only in a burst of ten edges. The 30-sample record is a
+       make target
+     - ``trimmed_low``, ``trimmed_high`` and their mismatch rows;
+       ``make trim-mismatch``
+   * - 50
+     - A written code cannot reach VOUT within 20 us at no load. Downward,
+       only the divider's 2.8 uA discharges 100 nF, so 22 mV takes about
+       0.8 ms.
+     - moderate
+     - The settling row is stated at 10 mA, and the datasheet gives the
+       no-load figure
+     - ``trim_settle``; datasheet
+   * - 51
+     - Code 16 at the old tap gives 1.190 V to 1.195 V at 5 mA, so the code-31
+       row has only 4% margin and the upward reach is 1.9 to 2.7 sigma.
+     - moderate
+     - Code 16 gives 1.200 V at 5 mA and tt, and the fine string spans 1.5
+       units, about 1 mV a code at VREF
+     - ``trim_low_step``, ``trim_high_step``
+   * - 52
+     - The shifters' preset fails with EN tied to VIN, and during a short EN
+       low the preset fights the register's inputs.
+     - moderate
+     - ENB, which follows VIN below the supply monitor's release, presets
+       code 16, and ENI cuts the inputs off meanwhile, so the preset never
+       fights the register
+     - ``shifter_ramp_preset``, ``shifter_reset``, ``shifter_rewake``
+   * - 53
+     - The register's standard cells are thin-oxide 1.2 V devices, where the
+       specification names sg13_hv and npn13G2.
+     - moderate
+     - The register is delivered as synthesisable logic for the core domain
+       that it trims, because the kit has no 3.3 V standard cells. The hard
+       macro keeps sg13_hv and npn13G2, and the datasheet states the
+       exception
+     - datasheet
+   * - 54
+     - The quiescent budget leaves 7.9 uA for every new bias, not the 13 uA
+       that the plan's budget line implies.
+     - moderate
+     - The trim's shifters and re-arm cell draw no static current. The
+       current limit and power-good must keep within 3 uA and 2 uA
+     - ``quiescent_current``, ``shifter_current``
+   * - 55
+     - Power-good released at 93% of 1.2 V is below the 1.14 V band.
+     - minor
+     - Not built yet. Power-good is planned to release at 1.16 V rising with
+       20 mV of hysteresis
+     - listed in ``signoff/pending``
+   * - 56
+     - Each switching of the selector injects charge into VREF, a glitch near
+       5 mV for about 0.5 us.
+     - minor
+     - The switches are 0.3u/0.45u, about 0.8 fC a side at 3.3 V, and the
+       filter lies between the tree and the amplifier
+     - ``trim_glitch`` (printed)
+

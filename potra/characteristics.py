@@ -57,6 +57,18 @@ TABLE = (
      None, None, "shutdown_current", "uA", ".3f"),
     ("Output noise", "10 Hz to 100 kHz, 10 mA",
      "output_noise", "output_noise", "output_noise", "uVrms", ".0f"),
+    ("Trimmed output", "trimmed at 27 C, 3.3 V and 5 mA, then 0 to 10 mA",
+     "trimmed_low", None, "trimmed_high", "V", ".3f"),
+    ("Trimmed output under mismatch", "10 samples at tt, 0 to 10 mA",
+     "trimmed_low_mismatch", None, "trimmed_high_mismatch", "V", ".3f"),
+    ("Trim settling", "codes 0 and 31 to within 1 mV, 10 mA",
+     None, "trim_settle", "trim_settle", "us", ".1f"),
+    ("Output move of code 0", "over 16 designed steps of 2.08 mV",
+     "trim_low_step", "trim_low_step", None, "", ".2f"),
+    ("Output move of code 31", "over 15 designed steps of 2.08 mV",
+     "trim_high_step", "trim_high_step", None, "", ".2f"),
+    ("Output glitch at a code change", "outside the old-to-new span, 10 mA",
+     None, "trim_glitch", "trim_glitch", "mV", ".1f"),
 )
 
 # Figures of the model bench: parameter, conditions, figure, unit, format, source
@@ -67,6 +79,8 @@ MODEL_TABLE = (
     ("VREF", "at the corner's temperature", "vref_v", "V", ".4f", "bandgap bench, core extracted"),
     ("VREF drift", "box over -40 to 85 C", "drift_ppm", "ppm/K", ".0f", "bandgap bench, core extracted"),
     ("Output noise, model", "10 Hz to 100 kHz, 10 mA", "noise_uvrms", "uVrms", ".0f", "model"),
+    ("Trim code, model", "nearest 1.200 V at 5 mA", "trim_code", "", ".0f", "model"),
+    ("Trim step, model", "mean over the 32 codes, 10 mA", "trim_step_mv", "mV", ".2f", "model"),
 )
 
 

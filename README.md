@@ -12,6 +12,13 @@ resistor or a MIM capacitor of the kit. The bandgap core, its OTA and its
 start-up are drawn in Magic and simulated from their extracted netlists. The
 other blocks are simulated from their schematics with estimated wire loads.
 
+A five-bit trim centres each die on 1.200 V. The microcontroller writes the
+code once after its reset into `trim_register`, a small register of
+synthesisable logic in the core domain that POTRA supplies, and level
+shifters pass it to a selector on a fine string at the bandgap's tap. The
+register is the one part built from the kit's thin-oxide standard cells,
+because the kit has no 3.3 V standard cells (see [Trim](#trim)).
+
 ## Block diagram
 
 ```
@@ -25,6 +32,9 @@ other blocks are simulated from their schematics with estimated wire loads.
         │                           └──> bias legs IB1, IB2       │
         └─────────────────────────────────────────────────────────┘
 
+ trim_register (core domain) ──TRIM, TRIMN──> trim_shifter ──SEL, SELN──> selector tree
+                                               └──> trim_rearm ──REARM──> reference_filter
+
  TAP ──> reference_filter (44 MOhm, 61 pF, start buffer) ──> VREF
 
  VREF ──(-) error_amp ──VEA──> gate_buffer ──GATE──> pass_stage ──┬──> VOUT 1.2 V
@@ -36,21 +46,26 @@ other blocks are simulated from their schematics with estimated wire loads.
 | Cell | Kind | Contents |
 |---|---|---|
 | `enable_buffer` | xschem | Schmitt input, weak pull-down on EN, supply monitor, ENI and ENB drivers |
-| `bandgap_core` | xschem, generated, drawn | PMOS mirror at 4:1, Q1 (32 units) and Q2 (256 units) on a shared lift resistor, R1, M3 into R2 and Q3 (8 units), tapped string, bias legs |
+| `bandgap_core` | xschem, generated, drawn | PMOS mirror at 4:1, Q1 (32 units) and Q2 (256 units) on a shared lift resistor, R1, M3 into R2 and Q3 (8 units), string with a 32-segment fine trim string (FS0 to FS31) and a five-level selector tree, bias legs |
 | `bandgap_ota` | xschem, drawn | five-transistor OTA, NMOS inputs, two tail units, slew balance MIM on VP |
 | `bandgap_startup` | xschem, drawn | M5 lifts node X from ENI, M4 kicks VG low down to the bound of a replica diode (M8), M12 on NB and M6 on VBG release the kick |
-| `reference_filter` | xschem, generated | 60 Hz rhigh and MIM low-pass from the tap to VREF, a start buffer that charges it at wake, a timer that hands over |
+| `reference_filter` | xschem, generated | 60 Hz rhigh and MIM low-pass from the tap to VREF, a start buffer that charges it at wake, a timer that hands over, re-armed by REARM |
+| `trim_shifter` | xschem, generated | five cross-coupled level shifters from the register's VOUT levels to VIN, preset to code 16 by ENB with the inputs cut off by ENI, holding with both inputs low |
+| `trim_rearm` | xschem, generated | sees a register output that disagrees with its shifter and fires a one-shot (REARM) that re-arms the filter's bypass |
 | `error_amp` | xschem | PMOS-input folded cascode, gain resistor to a pass replica, soft-start input with a delayed release |
 | `gate_buffer` | xschem | PMOS source follower with a slew boost on its pull-up |
 | `pass_stage` | xschem | pass device, 2:1 divider, feed-forward capacitor, gate pull-up |
 | `bandgap` | SPICE | joins the three bandgap cells (`spice/bandgap.spice`) |
-| `potra` | SPICE | top level `potra VIN VSS EN VOUT` (`spice/potra.spice`) |
+| `potra_trim` | SPICE | trimmed top level `potra_trim VIN VSS EN VOUT TRIM0..4 TRIMN0..4` (`spice/potra.spice`) |
+| `potra` | SPICE | top level `potra VIN VSS EN VOUT` at code 16, both trim inputs of every bit low (`spice/potra.spice`) |
+| `trim_register` | SystemVerilog | the trim register (`rtl/trim_register.sv`), routed by ORFS and simulated as the kit's standard cells |
 
 `xschem/bandgap_core.sch` is written by `xschem/bandgap_core.py`, because
-its 296 bipolar units are each an instance of their own, and
-`xschem/reference_filter.sch` by `xschem/reference_filter.py` for its 30
-resistor and 49 capacitor units. Edit a script and run it again rather than
-editing its schematic.
+its 296 bipolar units and 62 selector switches are each an instance of their
+own, `xschem/reference_filter.sch` by `xschem/reference_filter.py` for its 30
+resistor and 49 capacitor units, and `xschem/trim_shifter.sch` and
+`xschem/trim_rearm.sch` by their scripts for their five repeated bits. Edit a
+script and run it again rather than editing its schematic.
 
 The reference reaches the error amplifier through a low-pass filter of about
 60 Hz, which removes most of the bandgap's noise and keeps supply steps off
@@ -78,6 +93,65 @@ an enable edge does.
 | VSS | 0 V | ground and substrate |
 | EN | 0 V or VIN | high enables; Schmitt input, weak pull-down |
 | VOUT | 1.2 V, 0 to 10 mA | needs 100 nF with at most 20 mohm ESR |
+| TRIM0..TRIM4 | 0 V or VOUT | trim code from the register (`code`), bit 0 the smallest step (`potra_trim` only) |
+| TRIMN0..TRIMN4 | 0 V or VOUT | its complement (`code_n`) |
+
+`potra` ties both trim inputs of every bit low, so it runs at code 16, the
+code that every start presets.
+
+## Trim
+
+The string's tap is replaced by a fine string of 32 equal segments, 1.5
+string units in all, whose nodes FS0 to FS31 a binary tree of sg13_hv
+switches selects onto the reference filter. One code moves VREF by 1.04 mV and
+VOUT by 2.08 mV, and code 16 gives 1.200 V at 5 mA, 3.3 V and 27 C at tt once
+VREF has settled. The tree feeds only the filter and the error amplifier's
+gate, so it carries no DC current.
+
+The register's outputs reach the tree through `trim_shifter`. While EN is
+low, and on a supply ramp until the supply monitor releases, ENB presets the
+shifters to code 16 and ENI cuts off their inputs, so every start begins at
+code 16 whatever the register holds. With both inputs of a bit low, as when
+the core domain is off, a shifter holds its state. When a written code flips
+a shifter, `trim_rearm` empties the filter's timer, and the start buffer
+carries VREF to the new tap within microseconds instead of the filter's
+milliseconds.
+
+The register (`rtl/trim_register.sv`) belongs to the core domain that POTRA
+supplies and is powered from VOUT:
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | bus clock, up to 50 MHz |
+| rst_n | in | asynchronous reset, low until VOUT is in regulation |
+| we, wdata[7:0] | in | write strobe and data, sampled on the rising clock edge |
+| rdata[7:0] | out | {locked, armed, 1'b0, code[4:0]} |
+| code[4:0], code_n[4:0] | out | to TRIM and TRIMN |
+
+After reset the code is 16, unlocked and disarmed. A write of the key 8'hA5
+arms the register, and the next write loads wdata[4:0] into the code and
+locks it. Any other write while armed disarms. Once locked, no write changes
+the code until the next reset. After its own reset a microcontroller writes
+8'hA5 and then the die's code, and reads rdata back to check that bit 7 is
+set and that the code is the one written.
+
+A written code reaches VOUT within the `trim_settle` time of the results
+table at 10 mA. At no load a downward code settles only as the divider's
+2.8 uA discharges the output capacitor, so 20 mV takes about 0.7 ms
+(100 nF times 20 mV over 2.8 uA). The code for a die is found at
+test at 27 C, 3.3 V and 5 mA, from VOUT at code 16 and the step of 2.08 mV.
+
+The register's standard cells are the kit's thin-oxide 1.2 V devices, the one
+exception to the sg13_hv and npn13G2 rule, because the kit has no 3.3 V
+standard cells. They lie in the core domain, not in the hard macro, which
+keeps sg13_hv and npn13G2 only.
+
+`make logic` runs the register's self-checking testbench around a reference
+model of the protocol and its reset test in Icarus. `make flow` routes it with
+the kit's stock ORFS flow at 50 MHz, timed at the slow and fast corners with a
+5% derate, into `build/flow`. `build/trim_register.spice` is written from the
+routed netlist by `potra/gate_netlist.py` on the kit's standard-cell
+subcircuits, and the trim bench runs it on VOUT in the whole circuit.
 
 ## Results
 
@@ -172,7 +246,9 @@ tie) and of the wide-metal spacing rules on each of them.
 | Q1 (32 units) and Q2 (256 units) | two-dimensional common centroid in an 18 by 16 grid, with a ring of dummy units, Q3 beside it |
 | core mirror, nine 8u/8u legs | one row, M1's four legs centred on M2, end dummies |
 | R1 and R2 | one array, R1's five segments between R2's pairs, shared centroid, end dummies |
-| string, 43 units | one row with end dummies |
+| string, 43 units | one row with end dummies, the trim pieces RTA and RTB in the columns of units 27 and 28 |
+| fine string, 32 segments | a second row inside the string's ring, on the same pitch, end dummies |
+| selector tree, 62 switches | five rows above the string |
 | OTA input pair | A B B A over B A A B, end dummies |
 | OTA loads | A B B A, end dummies |
 
@@ -240,6 +316,15 @@ power sum of the reference's, the amplifier's and the divider tap's
 densities, each times the closed-loop transfer T / (1 + T) / beta, with the
 loop gain T taken from the blocks' AC responses.
 
+The trim enters through VREF alone, since the selector carries no current:
+
+    VREF(k) = VREF(16) + FS(k) - FS(16)
+
+with the fine-string nodes FS0 to FS31 read in the bandgap bench at code 16.
+The model prints the code whose output at 5 mA lies nearest 1.200 V at its
+corner (`model.trim_code`), the output at 10 mA with that code
+(`model.trimmed_v`) and the mean step (`model.trim_step_mv`).
+
 The model bench (`python3 -m potra.model_bench`, bench `model`) then
 simulates the whole circuit at 10 mA at the same corner and prints the
 difference (`model.error_mv`, row `model_agreement`), the model's output
@@ -253,9 +338,11 @@ tables of an earlier run.
 |---|---|
 | `xschem/` | leaf cells |
 | `spice/` | hand-written upper levels |
+| `rtl/` | the trim register's SystemVerilog |
+| `flow/` | the ORFS configuration, constraints and run script of the trim register |
 | `layout/` | Magic scripts of the drawn cells, the GDS fix for rhigh, the extraction's self-heating setting and the layout picture |
-| `benches/` | ngspice decks, one for each bench of the sign-off, and the model's block benches (`model_*.sp`) |
-| `potra/` | measurements that turn bench tables into figures, the mismatch split, the own layout rules, the wake plot and the datasheet plots |
+| `benches/` | ngspice decks, one for each bench of the sign-off, the model's block benches (`model_*.sp`), the trim search's decks and the register's Icarus testbenches |
+| `potra/` | measurements that turn bench tables into figures, the trim search, the flow's report reader and gate-level netlister, the mismatch split, the own layout rules, the wake plot and the datasheet plots |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `corners/` | the configuration of the crossings, run outside CI |
 | `tests/` | tests of the measurements, review cases in `tests/cases/`, planted faults in `tests/faults/` |
@@ -269,4 +356,5 @@ These targets run outside CI, because they take longer:
 | `make crossings` | wake, dc, loop at 10 mA and bandgap loop at six crossings of the ranges | `doc/crossings.rst` |
 | `make model-mismatch` | the model bench at tt with 30 mismatch samples, and dc at tt and 3.3 V with 300 | `doc/model_mismatch.inc` and the two `doc/mismatch_vout_*.txt` |
 | `make model-noise` | the model bench at the three corners | `doc/model_noise.inc` |
+| `make trim-mismatch` | the trim search with 30 mismatch samples at each corner | `doc/trim.rst` |
 | `make case-lift` | the review case of the lift resistors at 85 C (`tests/cases/lift_mismatch.sp`) | `doc/design_review.rst`, row 11 |
