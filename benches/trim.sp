@@ -67,7 +67,7 @@ option rshunt=1e12
 * Find the shutdown state by a short transient, because Newton's method and
 * its stepping take minutes at ss_cold with the register's cells at 0 V.
 optran 0 0 0 10n 1u 0
-tran 5n 60u 0 20n
+tran 5n 47u 0 20n
 let clk = v(clk)
 let we = v(we)
 let vout = v(vout)
