@@ -1,4 +1,4 @@
-POTRA trim search at 27 C, 3.3 V and 5 mA
+POTRA trim search at 27 C and 3.3 V over 0 to 10 mA
 .include spice/bandgap.spice
 .include spice/potra.spice
 .include benches/board.inc
@@ -42,13 +42,19 @@ alter vsup dc=3.3
 * Find the operating point by a transient from zero at no load, because the
 * bandgap also has a zero-current solution. The transient ends with VREF
 * still on the filter's charge, which leakage moves over milliseconds, so the
-* point at 5 mA is reached by load steps, where Newton's method finds the
-* state long after a wake.
+* loaded points are reached by load steps, where Newton's method finds the
+* state long after a wake. The point at no load is the transient's end, which
+* lies within 0.2 mV of the settled state.
 optran 0 0 0 50n 30u 10u
 option rshunt=1e12
-dc iload 0 5m 2.5m
+dc iload 0 10m 2.5m
 
-* Output, divider tap and every fine-string node
+* Output over load, and the divider tap and every fine-string node at 5 mA
+let vout_0 = v(vout)[0]
+let vout_1 = v(vout)[1]
+let vout_2 = v(vout)[2]
+let vout_3 = v(vout)[3]
+let vout_4 = v(vout)[4]
 let vout = v(vout)[2]
 let vfb = v(xdut.vfb)[2]
 let fs0 = v(xdut.xcore.xbg.xopen.xcore.fs0)[2]
@@ -83,7 +89,7 @@ let fs28 = v(xdut.xcore.xbg.xopen.xcore.fs28)[2]
 let fs29 = v(xdut.xcore.xbg.xopen.xcore.fs29)[2]
 let fs30 = v(xdut.xcore.xbg.xopen.xcore.fs30)[2]
 let fs31 = v(xdut.xcore.xbg.xopen.xcore.fs31)[2]
-print vout vfb > search_op.txt
+print vout vfb vout_0 vout_1 vout_2 vout_3 vout_4 > search_op.txt
 print fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15 fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30 fs31 > search_fine.txt
 .endc
 .end

@@ -566,3 +566,14 @@ point alone, before the enable edge, because with EN low the register's cells
 sit at a supply of almost 0 V, and Newton's method and its gmin and source
 stepping crawl through their floating nodes. A 1 us transient with the
 sources held (``optran``) finds the same shutdown state in about 10 s.
+
+Trim point and the load span
+----------------------------
+
+The trim search first chose the code that put VOUT nearest 1.200 V at 5 mA.
+The output then spans about -6 mV to +21 mV about that point over 0 to
+10 mA at tt, and in 5 of the first 28 samples of the 30-sample trimmed run
+at tt the no-load output reached 1.2251 V to 1.2262 V, above the trimmed
+limit of 1.225 V. The search now reads the output at 0, 2.5, 5, 7.5 and
+10 mA at code 16 and chooses the code that centres that span on 1.200 V,
+about four codes below code 16 at tt.

@@ -18,6 +18,8 @@ PIN_ON, PIN_OFF = 1e3, 1e12
 # The fine string must read the same in both runs, or they did not simulate one die.
 SAME_DIE = 0.5e-3
 FULL_LOAD = 10e-3
+# The search reads the output at 0, 2.5, 5, 7.5 and 10 mA
+LOAD_POINTS = 5
 
 
 def pin_resistors(code):
@@ -51,6 +53,16 @@ def choose_code(predicted, target=TARGET):
     return int(np.argmin(np.abs(np.asarray(predicted) - target)))
 
 
+def centre_code(loaded, vout, vfb, fine, target=TARGET):
+    """Code that centres the output's span over load on the target.
+
+    Every code moves the whole span by the same amount, its fine-string step
+    through the divider, so the span's centre at code 16 is shifted like VOUT.
+    """
+    centre = 0.5 * (max(loaded) + min(loaded))
+    return choose_code(predict(centre, vfb * centre / vout, fine), target), centre
+
+
 def sweep_extremes(path):
     """Lowest and highest output of the load sweep."""
     load, vout = columns(read_table(path), ("i-sweep", "vout"), path)
@@ -63,13 +75,15 @@ def sweep_extremes(path):
 def run(directory, header, netlist, temperature):
     # Find the code from one operating point at code 16
     simulate("trim_search", directory, header, netlist, pin_resistors(PRESET_CODE))
-    vout = read_value(os.path.join(directory, "search_op.txt"), "vout")
-    vfb = read_value(os.path.join(directory, "search_op.txt"), "vfb")
+    operating_point = os.path.join(directory, "search_op.txt")
+    vout = read_value(operating_point, "vout")
+    vfb = read_value(operating_point, "vfb")
+    loaded = [read_value(operating_point, f"vout_{index}") for index in range(LOAD_POINTS)]
     fine = read_fine(os.path.join(directory, "search_fine.txt"))
     predicted = predict(vout, vfb, fine)
-    code = choose_code(predicted)
-    print(f"trim_search: untrimmed {vout:.4f} V, code {code}, predicted {predicted[code]:.4f} V",
-          file=sys.stderr)
+    code, centre = centre_code(loaded, vout, vfb, fine)
+    print(f"trim_search: untrimmed {vout:.4f} V at 5 mA, span centre {centre:.4f} V, code {code},"
+          f" predicted {predicted[code]:.4f} V at 5 mA", file=sys.stderr)
 
     # Verify it and sweep load and temperature
     simulate("trim_check", directory, header, netlist, {**pin_resistors(code), "corner_temp": temperature})
@@ -82,6 +96,7 @@ def run(directory, header, netlist, temperature):
     figures = {
         "code": float(code),
         "untrimmed_v": vout,
+        "untrimmed_centre_v": centre,
         "predicted_v": float(predicted[code]),
         "verified_v": verified,
         "verify_error_mv": (verified - predicted[code]) * 1e3,

@@ -54,6 +54,14 @@ def test_choose_code_nearest_target():
     assert trim_search.choose_code(predicted[::-1]) == 10
 
 
+@pytest.mark.parametrize("loaded", [[1.221, 1.208, 1.200, 1.197, 1.194], [1.194, 1.197, 1.200, 1.208, 1.221]])
+def test_centre_code_centres_load_span(loaded):
+    # The span's centre is 1.2075 V, so four codes of 2 mV down leave it 0.5 mV low
+    code, centre = trim_search.centre_code(loaded, 1.200, 0.600, FINE)
+    assert centre == pytest.approx(1.2075)
+    assert code == 12
+
+
 @pytest.mark.parametrize("vout, vfb", [(0.0, 0.0), (1.19, 1.19), (1.19, -0.1)])
 def test_predict_fails_without_regulation(vout, vfb):
     with pytest.raises(MeasureError, match="no regulated"):

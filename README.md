@@ -139,7 +139,8 @@ A written code reaches VOUT within the `trim_settle` time of the results
 table at 10 mA. At no load a downward code settles only as the divider's
 2.8 uA discharges the output capacitor, so 20 mV takes about 0.7 ms
 (100 nF times 20 mV over 2.8 uA). The code for a die is found at
-test at 27 C, 3.3 V and 5 mA, from VOUT at code 16 and the step of 2.08 mV.
+test at 27 C and 3.3 V: it moves the centre of VOUT's span over 0 to 10 mA at
+code 16 nearest to 1.200 V, in steps of 2.08 mV.
 
 The register's standard cells are the kit's thin-oxide 1.2 V devices, the one
 exception to the sg13_hv and npn13G2 rule, because the kit has no 3.3 V
