@@ -21,6 +21,10 @@ set wr_singlescale
 * has a zero-current solution.
 optran 0 0 0 50n 100u 20u
 
+* Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
+* in the operating-point transient and stop it on a singular matrix.
+option rshunt=1e12
+
 ac dec 20 10 100meg
 alter vprobe acmag=0
 alter iprobe acmag=1

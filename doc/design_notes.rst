@@ -538,8 +538,9 @@ Operating point of the trim search
 
 The trim search first took the output at code 16 from an operating point
 found by a transient (``optran``). That transient ends a few tens of
-microseconds after the wake, with VREF still on the filter's charge. Leakage
-on VREF behind the 44 MOhm then pulls it about 2.6 mV below the tap at tt,
+microseconds after the wake, with VREF still on the filter's charge. In
+runs of the search's deck at tt while it was designed, leakage on VREF
+behind the 44 MOhm pulled it about 2.6 mV below the tap,
 so the settled output lies 4 mV lower (1.196 V against 1.200 V at 5 mA), and
 the first point of every DC sweep carried the transient's state, up to 4 mV
 away from the next point. The search now reaches its point by load steps
@@ -572,8 +573,25 @@ Trim point and the load span
 
 The trim search first chose the code that put VOUT nearest 1.200 V at 5 mA.
 The output then spans about -6 mV to +21 mV about that point over 0 to
-10 mA at tt, and in 5 of the first 28 samples of the 30-sample trimmed run
-at tt the no-load output reached 1.2251 V to 1.2262 V, above the trimmed
-limit of 1.225 V. The search now reads the output at 0, 2.5, 5, 7.5 and
+10 mA at tt, and in 5 of the 28 samples that a run of ``make
+trim-mismatch`` on commit be728a9 finished at tt before it was stopped, the
+no-load output reached 1.2251 V to 1.2262 V, above the trimmed limit of
+1.225 V. The search now reads the output at 0, 2.5, 5, 7.5 and
 10 mA at code 16 and chooses the code that centres that span on 1.200 V,
 about four codes below code 16 at tt.
+
+Sign-off run with the trimmed core
+----------------------------------
+
+The ``.ci/run`` of commit cb0e18a, the first with the trimmed core, met every
+trim, shifter, register, logic and flow row, but the operating-point
+transients of the loop, PSRR and bandgap loop benches at ff_hot stopped on
+"timestep too small" or a singular matrix at inner nodes of npn13G2 units of
+the extracted core, as did the model's divider bench at ff_hot and 7 of the
+60 dc mismatch samples at ff_hot, so their rows were not measured. The loop,
+PSRR and bandgap loop benches now give every node the 1 Tohm shunt that the
+other benches carry, and then finish at ff_hot (phase margin 76 deg at 10 mA,
+PSRR 66 dB at 1 kHz, bandgap loop 67 deg in ``signoff sim`` runs). The divider
+bench and the dc samples already carry the shunt, and their stops are not
+resolved yet. The same run took over an hour on 8 cores, against the 30
+minutes that CI aims at, because each dc run now takes about 60 s.

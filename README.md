@@ -147,6 +147,12 @@ exception to the sg13_hv and npn13G2 rule, because the kit has no 3.3 V
 standard cells. They lie in the core domain, not in the hard macro, which
 keeps sg13_hv and npn13G2 only.
 
+The 30-sample record of the trimmed output (`make trim-mismatch`, about an
+hour on 8 cores) has not been made yet. Its first run was stopped after the
+typical corner's samples, before the search was changed to centre the load
+span, so `doc/trim.rst` does not exist yet, and the trimmed output under
+mismatch rests on the 10 samples at tt of the results table.
+
 `make logic` runs the register's self-checking testbench around a reference
 model of the protocol and its reset test in Icarus. `make flow` routes it with
 the kit's stock ORFS flow at 50 MHz, timed at the slow and fast corners with a
@@ -157,12 +163,12 @@ subcircuits, and the trim bench runs it on VOUT in the whole circuit.
 ## Results
 
 The figures come from `.ci/run` (`make test`) on a clean clone of commit
-4a9160d with an empty HOME, which ran `signoff run` on `signoff/potra.toml`
-and on the three configurations of the drawn cells. In every row of
-`signoff/potra.toml` the bandgap core, its OTA and its start-up are simulated
-from their extracted layouts, and the other five blocks from their schematics
-(the sign-off calls such a figure "met on the schematic" because not every
-block is drawn). The typical corner is tt at 3.3 V and 27 C. The worst column
+4a9160d with an empty HOME, before the trim was built, which ran `signoff run`
+on `signoff/potra.toml` and on the three configurations of the drawn cells.
+In every row of `signoff/potra.toml` the bandgap core, its OTA and its
+start-up are simulated from their extracted layouts, and the other five blocks
+from their schematics (the sign-off calls such a figure "met on the
+schematic" because not every block is drawn). The typical corner is tt at 3.3 V and 27 C. The worst column
 is the worst of tt, ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 85 C) over the
 row's conditions. A mismatch row gives the mean less or plus three sigma of 30
 samples.
@@ -207,7 +213,15 @@ samples.
 
 The rows from wake_peak on are the project's own: the first six and the
 start and supply rows come from the design review, the two PSRR rows from the
-reference filter's aim, and the last is the model's own output. On a 0.9 V
+reference filter's aim, and the last is the model's own output.
+
+The trim has not yet passed a whole sign-off run. The `.ci/run` of commit
+cb0e18a, which has the trim, ended before its verdict was printed with every
+trim, shifter, register, logic and flow row met, but with the operating-point
+transients of the loop, PSRR and bandgap loop benches, of the model's divider
+bench and of 7 of the 60 dc mismatch samples at ff_hot stopped on "timestep
+too small" at npn13G2 units of the extracted core, so those rows were not
+measured (design notes, sign-off run with the trimmed core). On a 0.9 V
 supply step in 1 us the output moves by at most 2.4 mV up and 4.5 mV down
 (ss_cold, 10 mA). The drawn cells' own configurations judge one row each,
 with that cell extracted and the others from their schematics, and each also
@@ -222,7 +236,9 @@ passes the kit's DRC and LVS:
 The three planted faults are caught in the same run: the start-up lift's
 gate tied to VIN fails `wake_time`, the divider's tap moved up by one unit
 moves the model's output to about 0.95 V and fails `model_regulation`, and a
-dropped via under one Q1 unit fails the core's LVS. The output's sigma under
+dropped via under one Q1 unit fails the core's LVS. The trim adds a fourth, a
+register that lets a write after locking change the code, which must fail
+`logic_failures`. The output's sigma under
 mismatch is 5.8 mV at ff_hot in 300 samples on the schematic of commit
 19b482e, before the reference filter, and its split by device group is in
 `doc/mismatch.rst`. Every item that is not met or not built yet is listed in
@@ -357,5 +373,5 @@ These targets run outside CI, because they take longer:
 | `make crossings` | wake, dc, loop at 10 mA and bandgap loop at six crossings of the ranges | `doc/crossings.rst` |
 | `make model-mismatch` | the model bench at tt with 30 mismatch samples, and dc at tt and 3.3 V with 300 | `doc/model_mismatch.inc` and the two `doc/mismatch_vout_*.txt` |
 | `make model-noise` | the model bench at the three corners | `doc/model_noise.inc` |
-| `make trim-mismatch` | the trim search with 30 mismatch samples at each corner | `doc/trim.rst` |
+| `make trim-mismatch` | the trim search with 30 mismatch samples at each corner | `doc/trim.rst`, not made yet |
 | `make case-lift` | the review case of the lift resistors at 85 C (`tests/cases/lift_mismatch.sp`) | `doc/design_review.rst`, row 11 |
