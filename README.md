@@ -216,12 +216,14 @@ start and supply rows come from the design review, the two PSRR rows from the
 reference filter's aim, and the last is the model's own output.
 
 The trim has not yet passed a whole sign-off run. The `.ci/run` of commit
-cb0e18a, which has the trim, ended before its verdict was printed with every
+cb0e18a, which has the trim, ended SIGNOFF FAIL after 85 minutes with every
 trim, shifter, register, logic and flow row met, but with the operating-point
 transients of the loop, PSRR and bandgap loop benches, of the model's divider
 bench and of 7 of the 60 dc mismatch samples at ff_hot stopped on "timestep
 too small" at npn13G2 units of the extracted core, so those rows were not
-measured (design notes, sign-off run with the trimmed core). On a 0.9 V
+measured, and `fault_divider_tap` could not be judged because
+`model_regulation` failed without it (design notes, sign-off run with the
+trimmed core). On a 0.9 V
 supply step in 1 us the output moves by at most 2.4 mV up and 4.5 mV down
 (ss_cold, 10 mA). The drawn cells' own configurations judge one row each,
 with that cell extracted and the others from their schematics, and each also
