@@ -55,8 +55,9 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "no GDS from $<, see build/layout/$*.magic.log"; exit 1; }
 	$(PYTHON) layout/resistor_layers.py $@
 
-# Extract the core with its npn13G2 self-heating off, as in its schematic
-build/pex/bandgap_core.spice: build/layout/bandgap_core.gds build/bandgap_core.spice
+# Extract the core with its npn13G2 self-heating off, as in its schematic, and
+# leave out the dummy npn units whose terminals are all on VSS
+build/pex/bandgap_core.spice: build/layout/bandgap_core.gds build/bandgap_core.spice layout/pex_selft.py
 	signoff extract layout/extract.toml bandgap_core
 	$(PYTHON) layout/pex_selft.py build/extracted/bandgap_core.spice $@
 

@@ -17,7 +17,10 @@ set wr_singlescale
 * Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
 * while the core starts and stop the run on a singular matrix.
 option rshunt=1e12
-tran 20n $&tstop 0 40n
+* Steps of at most 200 ns, 0.2 mV of EN: the enable edge and a restart move
+* nodes fast enough to set smaller steps themselves, and with a cap of 40 ns
+* the run at ss_cold took over 20 minutes in a sign-off run.
+tran 20n $&tstop 0 200n
 let en = v(en)
 let eni = v(xdut.xcore.eni)
 let vout = v(vout)

@@ -13,8 +13,9 @@ set wr_vecnames
 set wr_singlescale
 
 * Find the operating point by a transient from zero, because the bandgap also
-* has a zero-current solution.
-optran 0 0 0 50n 100u 20u
+* has a zero-current solution. Steps of at most 20 ns, as in the dc bench,
+* where 50 ns stopped some samples at ff_hot on "timestep too small".
+optran 0 0 0 20n 100u 20u
 
 * Give every node a 1 Tohm shunt, because an npn13G2's inner emitter node can
 * float in the operating-point transient and stop it on a singular matrix.

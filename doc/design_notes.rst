@@ -595,3 +595,56 @@ PSRR 66 dB at 1 kHz, bandgap loop 67 deg in ``signoff sim`` runs). The divider
 bench and the dc samples already carry the shunt, and their stops are not
 resolved yet. The same run took over an hour on 8 cores, against the 30
 minutes that CI aims at, because each dc run now takes about 60 s.
+
+Shorted dummy npn units
+-----------------------
+
+The 104 dummy npn13G2 units drawn around the Q1 and Q2 array have collector,
+base, emitter and substrate on VSS. The schematic has no such device, and LVS
+matches because netgen ignores a device whose terminals are all one net, but
+the extracted netlist kept them. In the dc samples that stopped at ff_hot in
+the ``.ci/run`` of commit cb0e18a, ngspice first reported singular pivots at
+the dummies' inner emitter, base and collector nodes. With the dummies taken
+out of copies of those netlists, all six stopped runs that were tried (five
+dc samples and the model's divider bench at ff_hot) and the enable ramp at
+ss_cold ran to the end. A dummy with every terminal on one net carries no
+current in any analysis, so the simulation netlist of the extracted core now
+leaves out every npn13G2 whose four terminals are one net
+(``layout/pex_selft.py``); the layout keeps the dummies.
+
+Steps of the operating-point transient
+--------------------------------------
+
+Without the dummies, 2 of the 30 dc samples at ff_hot and 3.6 V (samples 11
+and 28 of a ``signoff sim`` run of the dc bench on commit c05c783 with the
+change above) still stopped in the operating-point transient with "timestep
+too small". The stops depend on the step: with steps of at most 200 ns,
+14 of the same 30 stopped; with 50 ns, 2; with 20 ns, none (runs of copies of
+the 30 decks). The dc, loop, PSRR, noise, bandgap loop and model benches now
+take steps of at most 20 ns. A plain transient of the same decks with Gear
+integration and the supply ramped by a source did not stop at 200 ns on
+sample 5, where the operating-point transient did, and stopped with
+trapezoidal integration, which suggests that ngspice's operating-point
+transient does not use the configuration's Gear method; that was not
+checked in ngspice's source. A plain transient with Gear integration in
+place of the operating-point transient was tried for the dc bench and
+stopped in 2 of the 6 runs at tt, each as EN crossed the supply monitor's
+threshold during the supply ramp, with the core's npn13G2 units the
+"trouble" (design review, finding 43).
+
+The same trials showed that the dc bench's figures depend on the length of
+its operating-point transient: with 50 us in place of 100 us, the output at
+10 mA read 6 mV higher in samples 1 and 11 at ff_hot and at no load 0.3 mV
+lower, while the step (20 ns or 50 ns) changed it by under 0.05 mV. Some
+node of the regulator therefore keeps the transient's state through the DC
+sweep, which fits the slow drift after a wake (design review, finding 44).
+It is not found yet; the bench keeps 100 us.
+
+One thread for each simulation
+------------------------------
+
+ngspice evaluated its devices on two threads unless told otherwise, so the
+eight parallel runs of a sign-off ran sixteen threads on eight cores. Every
+configuration now sets ``num_threads=1`` through its ``[spice] init``. A dc
+run at tt on one thread took 36 s of CPU against 67 s on two threads
+(elapsed 36 s against 34 s, single runs of one deck).

@@ -1,4 +1,4 @@
-"""Extracted netlist self-heating tests."""
+"""Simulation netlist of the extracted core: tests."""
 
 import subprocess
 import sys
@@ -12,6 +12,8 @@ NETLIST = """* extracted
 X90 vq2 vq2 ve VSS npn13g2 nx=1
 X91 vp vp ve VSS npn13G2 nx=1 selft=0
 X3 vp vg VIN VIN sg13_hv_pmos w=8u l=8u
+X500 VSS vss VSS VSS npn13g2 nx=1
+X501 VSS VSS VSS vq2 npn13g2 nx=1
 C1 vp VSS 1.2f
 .ends
 """
@@ -25,11 +27,14 @@ def run(*arguments):
 def test_every_npn_gets_selft_once(tmp_path):
     (tmp_path / "in.spice").write_text(NETLIST)
     result = run(tmp_path / "in.spice", tmp_path / "out.spice")
-    assert result.returncode == 0 and "1 npn13G2 instances" in result.stdout
+    assert result.returncode == 0 and "3 npn13G2 instances" in result.stdout
+    assert "1 shorted dummies left out" in result.stdout
     lines = (tmp_path / "out.spice").read_text().splitlines()
     assert "X90 vq2 vq2 ve VSS npn13g2 nx=1 selft=0" in lines
     assert "X91 vp vp ve VSS npn13G2 nx=1 selft=0" in lines
     assert "X3 vp vg VIN VIN sg13_hv_pmos w=8u l=8u" in lines
+    assert not any(line.startswith("X500 ") for line in lines)
+    assert "X501 VSS VSS VSS vq2 npn13g2 nx=1 selft=0" in lines
 
 
 def test_fails_without_npn(tmp_path):
