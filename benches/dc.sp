@@ -14,9 +14,9 @@ set wr_singlescale
 
 * Find the operating point by a transient from zero with the supply ramped
 * over 20 us, because the bandgap also has a zero-current solution that
-* Newton's method lands on or fails near. Start at full load, because the
-* transient's end is taken as the first point, and at no load any charge left
-* on the output decays through the divider alone over milliseconds. Steps of
+* Newton's method lands on or fails near. The sweep starts above full load,
+* because at no load any charge that the transient left on the output would
+* decay through the divider alone over milliseconds. Steps of
 * at most 20 ns, because with 50 ns the transient stopped on "timestep too
 * small" in 2 of 30 mismatch samples at ff_hot and 3.6 V, and with 20 ns in
 * none of the same 30.
@@ -27,9 +27,16 @@ optran 0 0 0 20n 100u 20u
 * a singular matrix in about one sample of a hundred.
 option rshunt=1e12
 
-* Sweep the load down from 10 mA
-dc iload 10m 0 -2.5m
-let vout = v(vout)
+* Sweep the load down from 12.5 mA and keep 10 mA to 0 mA, because the first
+* point of a sweep that follows the operating-point transient still carries
+* part of the transient's state (design notes, "Starting guesses in place of
+* the operating-point transient").
+dc iload 12.5m 0 -2.5m
+let swept = v(vout)
+setplot new
+compose iload values 10m 7.5m 5m 2.5m 0
+let vout = dc1.swept[1,5]
+setscale iload
 wrdata dc.txt vout
 .endc
 .end

@@ -648,3 +648,27 @@ eight parallel runs of a sign-off ran sixteen threads on eight cores. Every
 configuration now sets ``num_threads=1`` through its ``[spice] init``. A dc
 run at tt on one thread took 36 s of CPU against 67 s on two threads
 (elapsed 36 s against 34 s, single runs of one deck).
+
+Starting guesses in place of the operating-point transient
+----------------------------------------------------------
+
+The dc bench spends almost all of its time in the 100 us operating-point
+transient, and 180 of its 198 runs are mismatch samples, so a faster way to
+the operating point was tried on copies of its decks. With ``.nodeset``
+guesses for every named net of the instance, taken from the state that a
+100 us transient reached at tt, 27 C and 3.6 V, Newton's method converged in
+47 iterations (2.5 s against about 80 s), and the sweep gave the output at
+7.5, 5, 2.5 and 0 mA of the ``.ci/run`` of commit cb0e18a to within 0.1 uV.
+At 10 mA it read 1.19447 V against 1.19830 V there: the first point of a
+sweep that follows the operating-point transient still carries part of the
+transient's state, which also made that sweep's output rise from 7.5 to
+10 mA. With guesses for only the 53 nets that hold a state, Newton's method
+failed, and ngspice's gmin stepping then settled with a trim level shifter
+balanced half-way (SEL0 and SEL4 both at 3.16 V), a wrong state that gave a
+plausible output. With guesses for 793 nets, the core's named nets included,
+every run at 27 C and 85 C at the three corners and both supplies converged
+directly (46 to 61 iterations) with code 16 held, but at -40 C only the run
+whose own state gave the guesses did; the other five fell back to the
+transient after 13 000 iterations (130 s to 180 s), and their output at
+10 mA then depended on the guesses by up to 4.6 mV. A third of the dc runs
+are at -40 C (ss_cold's samples), so the guesses were not adopted.

@@ -158,7 +158,10 @@ def load_sweeps(spec_dir):
                 raise MeasureError(f"{Path(spec_dir) / 'dc'} has two runs at {corner},"
                                    f" {supply:g} V and {temperature:g} C")
             source = path / "dc.txt"
-            load, vout = read_columns(source, (LOAD_SCALE, "vout"))
+            table = read_table(source)
+            # The bench names its load column iload; a plain sweep names it i-sweep
+            load_name = "iload" if "iload" in table else LOAD_SCALE
+            load, vout = columns(table, (load_name, "vout"), source)
 
             # Sort by load, because the bench sweeps down from 10 mA
             order = np.argsort(load)

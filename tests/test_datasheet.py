@@ -206,6 +206,17 @@ def test_supply_curve_rises_with_supply_and_falls_with_load(tmp_path):
     assert no_load - full_load == pytest.approx([9e-3, 9e-3], abs=1e-9)
 
 
+def test_supply_curve_reads_iload_column(tmp_path):
+    spec = write_spec(tmp_path / "spec")
+    # The dc bench names its load column iload; the rows may come in either order
+    table = dc_table(3.6)
+    write_table(spec / "dc" / "tt_temp_27_vdd_3.6" / "dc.txt",
+                {"iload": table["i-sweep"][::-1], "vout": table["vout"][::-1]})
+    sweeps = datasheet.load_sweeps(spec)
+    _, vout = datasheet.supply_curve(sweeps, "tt", 10e-3)
+    assert vout == pytest.approx([dc_output(2.7, 10e-3), dc_output(3.6, 10e-3)], abs=1e-9)
+
+
 def test_supply_curve_fails_outside_sweep(tmp_path):
     spec = write_spec(tmp_path / "spec")
     short = {"i-sweep": [5e-3, 2.5e-3, 0.0], "vout": [1.19, 1.19, 1.19]}
