@@ -672,3 +672,44 @@ whose own state gave the guesses did; the other five fell back to the
 transient after 13 000 iterations (130 s to 180 s), and their output at
 10 mA then depended on the guesses by up to 4.6 mV. A third of the dc runs
 are at -40 C (ss_cold's samples), so the guesses were not adopted.
+
+Second sign-off run with the trimmed core
+-----------------------------------------
+
+The ``.ci/run`` of commit d4b2fa2 (the dummies left out, operating-point
+transients in 20 ns steps, one thread for each run) measured every row that
+the run of commit cb0e18a had lost: the dc samples at ff_hot, the loop, PSRR
+and bandgap loop benches and the model at ff_hot. It lost six other runs to
+the same "timestep too small" at the core's npn13G2 units instead: the
+idle bench at tt (at the first time point of its operating point), the
+enable ramp at ff_hot (1.419 ms, with EN at 2.22 V), the 1 ms supply ramp
+at ss_cold (0.699 ms, VIN at 1.886 V, as the supply monitor's output rose),
+dc sample 6 at tt and 2.7 V, and the trim search at ss_cold and in sample 4
+at tt (both in operating-point transients). Its spec check took 4745 s on
+8 cores while other simulations ran beside it. A waveform dump of the supply
+ramp up to its stop shows every node of the core within a microvolt of
+zero, the core held off by ENB, while the supply monitor's output rose
+through 0.84 V: the stop comes as the start-up begins, before any current
+flows in the core (design review, finding 43).
+
+Which runs stop follows small changes of the deck: the same supply ramp
+deck ran past the stop when only its stop time (0.72 ms), the node shunt
+(1e10 ohm), gmin (1e-10 S) or the npn units' self-heating was changed, and
+stopped at the same instant with a longer output list; the dc decks stopped
+in 0, 2 and 14 of 30 samples at steps of 20, 50 and 200 ns. With
+self-heating on in every npn unit (selft=1), all ten dc samples at ff_hot
+that finished before the trial was ended stopped in the operating-point
+transient, so the units' thermal network is not the way out. The cause is
+not found; the pending list names the rows it leaves unmeasured.
+
+Trim search check off by three codes in two samples
+---------------------------------------------------
+
+In the trim search's 10 samples at tt of the ``.ci/run`` of commit d4b2fa2,
+the verifying run at the chosen code read 7.3 mV (sample 3) and 6.5 mV
+(sample 8) above the output that the search had predicted for that code,
+about three steps, where the other seven samples that finished agreed
+within 0.08 mV. Both samples still met the trimmed rows (1.192 V to 1.215 V
+over 0 to 10 mA). The verifying run starts from its own operating-point
+transient, and this is the size of the transient-state offsets found in the
+dc bench, but the cause was not checked.

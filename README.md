@@ -151,7 +151,8 @@ The 30-sample record of the trimmed output (`make trim-mismatch`, about an
 hour on 8 cores) has not been made yet. Its first run was stopped after the
 typical corner's samples, before the search was changed to centre the load
 span, so `doc/trim.rst` does not exist yet, and the trimmed output under
-mismatch rests on the 10 samples at tt of the results table.
+mismatch rests on the 10 samples at tt of the results table, of which
+sample 4 did not finish in the run of commit d4b2fa2.
 
 `make logic` runs the register's self-checking testbench around a reference
 model of the protocol and its reset test in Icarus. `make flow` routes it with
@@ -163,84 +164,121 @@ subcircuits, and the trim bench runs it on VOUT in the whole circuit.
 ## Results
 
 The figures come from `.ci/run` (`make test`) on a clean clone of commit
-4a9160d with an empty HOME, before the trim was built, which ran `signoff run`
-on `signoff/potra.toml` and on the three configurations of the drawn cells.
-In every row of `signoff/potra.toml` the bandgap core, its OTA and its
-start-up are simulated from their extracted layouts, and the other five blocks
-from their schematics (the sign-off calls such a figure "met on the
-schematic" because not every block is drawn). The typical corner is tt at 3.3 V and 27 C. The worst column
-is the worst of tt, ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 85 C) over the
-row's conditions. A mismatch row gives the mean less or plus three sigma of 30
-samples.
+d4b2fa2 with an empty HOME, the first whole run in which every block of the
+trim took part, which ran `signoff run` on `signoff/potra.toml` and on the
+three configurations of the drawn cells. The four dc rows (vout_low,
+vout_high and their mismatch rows) come instead from `signoff sim
+signoff/potra.toml dc` on commit bf3f006, whose dc bench discards the first
+point of its sweep (design notes, "Starting guesses in place of the
+operating-point transient"). In every row of `signoff/potra.toml` the bandgap
+core, its OTA and its start-up are simulated from their extracted layouts,
+and the other blocks from their schematics (the sign-off calls such a figure
+"met on the schematic" because not every block is drawn). The typical corner
+is tt at 3.3 V and 27 C. The worst column is the worst of tt, ss_cold (2.7 V,
+-40 C) and ff_hot (3.6 V, 85 C) over the row's conditions. A mismatch row
+gives the mean less or plus three sigma of 30 samples unless it says
+otherwise.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| regulation_typical | 1.14 V to 1.26 V | 1.188 V | | met |
-| regulation | 1.14 V to 1.26 V | 1.188 V | 1.186 V (ss_cold) | met |
-| vout_low | at least 1.14 V | 1.182 V | 1.181 V (ss_cold, -40 C, 2.7 V) | met |
-| vout_high | at most 1.26 V | 1.213 V | 1.216 V (ff_hot, 85 C, 2.7 V) | met |
-| vout_low_mismatch | at least 1.14 V | 1.169 V | 1.164 V (ss_cold, 2.7 V) | met |
-| vout_high_mismatch | at most 1.26 V | 1.228 V | 1.239 V (ff_hot, 2.7 V) | met |
-| wake_time | at most 50 us | 10.0 us | 15.7 us (ss_cold) | met |
-| wake_time_mismatch | at most 50 us | 10.0 us | 10.3 us (tt, sample 1) | met |
-| start_ramp | 1.14 V to 1.26 V | 1.189 V | 1.187 V (ss_cold) | met |
-| undershoot | at most 60 mV | 22 mV | 25 mV (ff_hot) | met |
+| regulation_typical | 1.14 V to 1.26 V | 1.198 V | | met |
+| regulation | 1.14 V to 1.26 V | 1.198 V | 1.205 V (ff_hot) | met |
+| vout_low | at least 1.14 V | 1.190 V to 1.197 V | 1.189 V (ss_cold, -40 C, 2.7 V) | met |
+| vout_high | at most 1.26 V | 1.210 V to 1.223 V | 1.227 V (ff_hot, 85 C, 2.7 V) | met |
+| vout_low_mismatch | at least 1.14 V | 1.179 V (2.7 V) | 1.174 V (ss_cold, 2.7 V) | met |
+| vout_high_mismatch | at most 1.26 V | 1.230 V (2.7 V) | 1.241 V (ff_hot, 2.7 V) | met |
+| wake_time | at most 50 us | 10.0 us | 15.8 us (ss_cold) | met |
+| wake_time_mismatch | at most 50 us | 10.0 us | 10.6 us (tt, sample 3) | met |
+| start_ramp | 1.14 V to 1.26 V | 1.200 V | 1.205 V (ff_hot) | met |
+| undershoot | at most 60 mV | 22.4 mV | 24.5 mV (ff_hot) | met |
 | phase_margin | at least 45 deg | 70 deg (10 mA) | 58 deg (ss_cold, 10 mA) | met |
-| bandgap_phase_margin | at least 45 deg | 67 deg | 67 deg (tt) | met |
+| bandgap_phase_margin | at least 45 deg | 61 deg | 61 deg (tt) | met |
 | psrr_1k | at least 40 dB | 60 dB | 54 dB (ss_cold) | met |
-| quiescent_current | at most 80 uA | 72.9 uA | | met |
+| quiescent_current | at most 80 uA | not measured | | not measured (1) |
 | shutdown_current | at most 1 uA (ff_hot) | | 0.032 uA | met |
-| model_agreement | at most 5 mV | 0.94 mV | 0.94 mV (tt) | met |
-| wake_time_10us (stretch) | at most 10 us | 10.0 us | 15.7 us (ss_cold) | missed, four attempts |
-| output_noise (stretch) | at most 80 uV | 62 uV | 71 uV (ff_hot) | met |
-| wake_peak | at most 1.26 V | 1.191 V | 1.197 V (ff_hot) | met |
-| rewake_peak | at most 1.26 V | 1.212 V | 1.221 V (ff_hot) | met |
-| kick_release | -100 mV to 100 mV | 11 mV | 11 mV (tt) | met |
-| enable_ramp | no restart | 0 | 0 | met |
-| kick_dip | at least -300 mV | -114 mV | -128 mV (ff_hot) | met |
+| model_agreement | at most 5 mV | 0.7 mV | 0.7 mV (tt) | met |
+| wake_time_10us (stretch) | at most 10 us | 10.0 us | 15.8 us (ss_cold) | missed, four attempts |
+| output_noise (stretch) | at most 80 uV | 63 uV | 74 uV (ff_hot) | met |
+| wake_peak | at most 1.26 V | 1.201 V | 1.208 V (ff_hot) | met |
+| rewake_peak | at most 1.26 V | 1.222 V | 1.231 V (ff_hot) | met |
+| kick_release | -100 mV to 100 mV | 10.7 mV | 10.7 mV (tt) | met |
+| enable_ramp | no restart | 0 | 0 (ss_cold); ff_hot not measured | not measured (1) |
+| kick_dip | at least -300 mV | -117 mV | -129 mV (ff_hot) | met |
 | wake_inrush | at most 80 mA | 40 mA | 73 mA (ff_hot) | met |
-| vref_peak | at most 0.66 V | 0.604 V | 0.625 V (ff_hot) | met |
+| vref_peak | at most 0.66 V | 0.607 V | 0.628 V (ff_hot) | met |
 | kick_count | exactly 1 | 1 | 1 | met |
-| supply_ramp_peak | at most 1.26 V | 1.212 V | 1.220 V (ff_hot, 1 ms) | met |
-| supply_ramp_end | 1.14 V to 1.26 V | 1.210 V | 1.219 V (ff_hot, 1 ms) | met |
-| supply_dip_peak | at most 1.26 V | 1.191 V | 1.197 V (ff_hot) | met |
-| supply_dip_end | 1.14 V to 1.26 V | 1.188 V | 1.186 V (ss_cold) | met |
-| line_step_high | at most 1.26 V | 1.211 V (0 mA) | 1.220 V (ff_hot, 0 mA) | met |
-| line_step_low | at least 1.14 V | 1.186 V (10 mA) | 1.182 V (ss_cold, 10 mA) | met |
+| supply_ramp_peak | at most 1.26 V | 1.222 V (1 ms) | 1.231 V (ff_hot, 1 ms); ss_cold 1 ms not measured | not measured (1) |
+| supply_ramp_end | 1.14 V to 1.26 V | 1.222 V (1 ms) | 1.230 V (ff_hot, 1 ms); ss_cold 1 ms not measured | not measured (1) |
+| supply_dip_peak | at most 1.26 V | 1.201 V | 1.208 V (ff_hot) | met |
+| supply_dip_end | 1.14 V to 1.26 V | 1.198 V | 1.205 V (ff_hot) | met |
+| line_step_high | at most 1.26 V | 1.221 V (0 mA) | 1.230 V (ff_hot, 0 mA) | met |
+| line_step_low | at least 1.14 V | 1.196 V (10 mA) | 1.192 V (ss_cold, 10 mA) | met |
 | psrr_10k | at least 30 dB | 60 dB | 54 dB (ss_cold) | met |
 | psrr_100k | at least 30 dB | 57 dB | 51 dB (ss_cold) | met |
-| model_regulation | 1.14 V to 1.26 V | 1.189 V | 1.186 V (ss_cold) | met |
+| model_regulation | 1.14 V to 1.26 V | 1.199 V | 1.206 V (ff_hot) | met |
+| shifter_preset | code 16 | 16 | 16 | met |
+| shifter_write | code 9 | 9 | 9 | met |
+| shifter_hold | code 9 | 9 | 9 | met |
+| shifter_reset | code 16 | 16 | 16 | met |
+| shifter_rewake | code 22 | 22 | 22 | met |
+| shifter_current | at most 10 nA | 0.19 nA | 0.82 nA (ff_hot) | met |
+| shifter_ramp_preset | code 16 | 16 | 16 | met |
+| register_write | code 9 | 9 | 9 | met |
+| register_lock | code 9 | 9 | 9 | met |
+| trim_settle | at most 20 us | 4.8 us (code 0) | 6.7 us (ss_cold, code 0) | met |
+| trim_low_step | at least 0.8 of a step | 0.92 | 0.92 (tt, code 0) | met |
+| trim_high_step | at least 0.8 of a step | 1.07 | 1.02 (ss_cold, code 31) | met |
+| trim_glitch (stretch) | at most 5 mV | 0.3 mV (code 31) | 0.3 mV (tt, code 31) | met |
+| trimmed_low | at least 1.175 V | 1.186 V | 1.186 V (tt); ss_cold not measured | not measured (1) |
+| trimmed_high | at most 1.225 V | 1.214 V | 1.214 V (ff_hot); ss_cold not measured | not measured (1) |
+| trimmed_low_mismatch | at least 1.175 V, 10 samples | | 1.186 V (tt, sample 5); sample 4 not measured | not measured (1) |
+| trimmed_high_mismatch | at most 1.225 V, 10 samples | | 1.217 V (tt, sample 1); sample 4 not measured | not measured (1) |
+| logic_failures | 0 | 0 | | met |
+| logic_reset_unknowns | 0 | 0 | | met |
+| setup_slack_slow | at least 0 ns | 14.95 ns | | met |
+| setup_slack_fast | at least 0 ns | 15.50 ns | | met |
+| hold_slack_slow | at least 0 ns | 0.391 ns | | met |
+| hold_slack_fast | at least 0 ns | 0.105 ns | | met |
+| route_violations | 0 | 0 | | met |
 
 The rows from wake_peak on are the project's own: the first six and the
 start and supply rows come from the design review, the two PSRR rows from the
 reference filter's aim, and the last is the model's own output.
 
-The trim has not yet passed a whole sign-off run. The `.ci/run` of commit
-cb0e18a, which has the trim, ended SIGNOFF FAIL after 85 minutes with every
-trim, shifter, register, logic and flow row met, but with the operating-point
-transients of the loop, PSRR and bandgap loop benches, of the model's divider
-bench and of 7 of the 60 dc mismatch samples at ff_hot stopped on "timestep
-too small" at npn13G2 units of the extracted core, so those rows were not
-measured, and `fault_divider_tap` could not be judged because
-`model_regulation` failed without it (design notes, sign-off run with the
-trimmed core). On a 0.9 V
-supply step in 1 us the output moves by at most 2.4 mV up and 4.5 mV down
-(ss_cold, 10 mA). The drawn cells' own configurations judge one row each,
+(1) Not measured: in the run of commit d4b2fa2 ngspice stopped with
+"timestep too small" at the core's npn13G2 units in six of its runs, each
+as the start-up began or in an operating-point transient: the idle bench at
+tt, the enable ramp at ff_hot, the 1 ms supply ramp at ss_cold, the trim
+search at ss_cold and in sample 4 at tt, and dc sample 6 at tt and 2.7 V.
+With the dc bench of commit bf3f006, all 198 dc runs finished (`signoff
+sim` of the dc bench alone, 41 minutes on 8 cores). The cause is not found (design
+notes, "Second sign-off run with the trimmed core"), and `signoff/pending`
+lists these rows. The run ended SIGNOFF FAIL, because these rows and a stale
+pending row were not yet listed as they are now. The whole `.ci/run` took
+120 minutes on 8 cores, with other simulations of this work running beside
+it for most of that time, far over the 30 minutes that CI aims at: the dc
+bench's 198 runs, each about 80 s of CPU in its operating-point transient,
+take nearly half of it. The rows of the other
+runs, and every trim, shifter, register, logic and flow row, were met. On a 0.9 V
+supply step in 1 us the output moves by at most 2.1 mV up and 4.5 mV down
+(ss_cold, 10 mA, same run). The drawn cells' own configurations judge one row each,
 with that cell extracted and the others from their schematics, and each also
-passes the kit's DRC and LVS:
+passes the kit's DRC and LVS. `make signoff` runs them only after
+`signoff/potra.toml` has passed or ended open, so the run of commit d4b2fa2
+did not reach them; the figures below come from `signoff run` of each on
+commit bf3f006, which ended SIGNOFF PASS for all three:
 
 | Configuration | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|---|
-| `bandgap_core` | vref, -40 C to 85 C at 5 mA | 0.585 V to 0.615 V | 0.601 V | 0.604 V (ss_cold, 85 C) | met |
-| `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 73 deg | 69 deg (ff_hot) | met |
-| `bandgap_startup` | reference_wake | at most 10 us | 4.1 us | 6.9 us (ss_cold) | met |
+| `bandgap_core` | vref, -40 C to 85 C at 5 mA | 0.585 V to 0.615 V | 0.607 V | 0.609 V (ss_cold, 85 C) | met |
+| `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 71 deg | 59 deg (ss_cold) | met |
+| `bandgap_startup` | reference_wake | at most 10 us | 4.2 us | 7.2 us (ss_cold) | met |
 
-The three planted faults are caught in the same run: the start-up lift's
-gate tied to VIN fails `wake_time`, the divider's tap moved up by one unit
-moves the model's output to about 0.95 V and fails `model_regulation`, and a
-dropped via under one Q1 unit fails the core's LVS. The trim adds a fourth, a
-register that lets a write after locking change the code, which must fail
-`logic_failures`. The output's sigma under
+The four planted faults are caught: in the run of commit d4b2fa2 the
+start-up lift's gate tied to VIN fails `wake_time`, the divider's tap moved
+up by one unit fails `model_regulation`, and a register that lets a write
+after locking change the code fails `logic_failures`; in the core's own run
+on commit bf3f006 a dropped via under one Q1 unit fails its LVS. The output's sigma under
 mismatch is 5.8 mV at ff_hot in 300 samples on the schematic of commit
 19b482e, before the reference filter, and its split by device group is in
 `doc/mismatch.rst`. Every item that is not met or not built yet is listed in
@@ -249,7 +287,7 @@ mismatch is 5.8 mV at ff_hot in 300 samples on the schematic of commit
 ![Wake-up at tt into 120 ohm](doc/wake_tt.png)
 
 `doc/wake_tt.png` is written by `potra/plot.py` from the typical wake-up run
-that `make wake` made in the CI run of commit 4a9160d, and shows the first
+that `make wake` made in the CI run of commit d4b2fa2, and shows the first
 15 us. Its VREF trace is the string tap, before the filter.
 
 ## Layout
@@ -279,7 +317,9 @@ GDS (`make layout-plot`). The core is 307 um by 223 um.
 The sign-off's extraction gives each npn13G2 only its size, so the kit's
 self-heating comes back on, and the dc bench at ff_hot stops on it.
 `layout/pex_selft.py` sets `selft=0` on the extracted core, as the schematic
-does, and the core is signed off on that netlist.
+does, and leaves out the 104 dummy npn units whose four terminals are all on
+VSS, which the schematic does not have and LVS ignores (design notes,
+"Shorted dummy npn units"); the core is signed off on that netlist.
 
 ## Using it
 
