@@ -19,10 +19,14 @@ def sample_figures(folder):
     """The figures of one sample, or the reason it has none."""
     path = Path(folder) / "trim_figures.txt"
     if not path.exists():
-        log = Path(folder) / "run.log"
-        lines = log.read_text().splitlines() if log.exists() else []
+        # The sign-off keeps a command bench's output in command.log
+        lines = []
+        for name in ("command.log", "run.log"):
+            log = Path(folder) / name
+            if log.exists():
+                lines += log.read_text().splitlines()
         reasons = [line for line in lines if line.startswith("trim_search:")]
-        return None, reasons[-1] if reasons else "no figures and no reason in run.log"
+        return None, reasons[-1] if reasons else "no figures and no reason in command.log"
     return {name: read_value(path, name) for name in FIGURES}, None
 
 

@@ -138,7 +138,16 @@ def write_runs(root):
         write_sample(spec / "trim_search_sample_2", 12.0, 1.208, 1.170, 1.212)
         failed = spec / "trim_search_sample_3"
         failed.mkdir()
-        (failed / "run.log").write_text("model: simulating trim_search\ntrim_search: fine string moved\n")
+        # The sign-off writes a command bench's output to command.log
+        (failed / "command.log").write_text("model: simulating trim_search\ntrim_search: fine string moved\n")
+
+
+def test_record_reason_without_log(tmp_path):
+    from potra import trim_record
+
+    (tmp_path / "trim_search_sample_1").mkdir()
+    figures, reason = trim_record.sample_figures(tmp_path / "trim_search_sample_1")
+    assert figures is None and reason == "no figures and no reason in command.log"
 
 
 def test_record_counts_failures_and_outliers(tmp_path):
