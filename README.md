@@ -147,12 +147,16 @@ exception to the sg13_hv and npn13G2 rule, because the kit has no 3.3 V
 standard cells. They lie in the core domain, not in the hard macro, which
 keeps sg13_hv and npn13G2 only.
 
-The 30-sample record of the trimmed output (`make trim-mismatch`, about an
-hour on 8 cores) has not been made yet. Its first run was stopped after the
-typical corner's samples, before the search was changed to centre the load
-span, so `doc/trim.rst` does not exist yet, and the trimmed output under
-mismatch rests on the 10 samples at tt of the results table, of which
-sample 4 did not finish in the run of commit d4b2fa2.
+The 30-sample record of the trimmed output is `doc/trim.rst`, written by
+`make trim-mismatch` on commit b32ae17 (about an hour on 8 cores). Of its 90
+samples, 80 gave figures, and every one of them lies within 1.200 V ± 25 mV
+over 0 to 10 mA at its corner's supply and temperature (1.1855 V to
+1.2174 V, codes 6 to 17). Ten samples gave none: nine stopped with "timestep
+too small" in an operating-point transient (1 at tt, 5 at ss_cold, 3 at
+ff_hot), and in one at ff_hot the fine string moved by 17 mV between the
+search's two runs, which the search refuses. Its worst verifying run read
+12 mV off the prediction (ss_cold), so the check that the record prints
+still carries the operating-point offsets of the design notes.
 
 `make logic` runs the register's self-checking testbench around a reference
 model of the protocol and its reset test in Icarus. `make flow` routes it with
@@ -415,5 +419,5 @@ These targets run outside CI, because they take longer:
 | `make crossings` | wake, dc, loop at 10 mA and bandgap loop at six crossings of the ranges | `doc/crossings.rst` |
 | `make model-mismatch` | the model bench at tt with 30 mismatch samples, and dc at tt and 3.3 V with 300 | `doc/model_mismatch.inc` and the two `doc/mismatch_vout_*.txt` |
 | `make model-noise` | the model bench at the three corners | `doc/model_noise.inc` |
-| `make trim-mismatch` | the trim search with 30 mismatch samples at each corner | `doc/trim.rst`, not made yet |
+| `make trim-mismatch` | the trim search with 30 mismatch samples at each corner | `doc/trim.rst` |
 | `make case-lift` | the review case of the lift resistors at 85 C (`tests/cases/lift_mismatch.sp`) | `doc/design_review.rst`, row 11 |
