@@ -150,7 +150,7 @@ keeps sg13_hv and npn13G2 only.
 The 30-sample record of the trimmed output is `doc/trim.rst`, written by
 `make trim-mismatch` on commit b32ae17 (about an hour on 8 cores). Of its 90
 samples, 80 gave figures, and every one of them lies within 1.200 V ± 25 mV
-over 0 to 10 mA at its corner's supply and temperature (1.1855 V to
+over 0 to 10 mA at its corner's supply and temperature (1.1850 V to
 1.2174 V, codes 6 to 17). Ten samples gave none: nine stopped with "timestep
 too small" in an operating-point transient (1 at tt, 5 at ss_cold, 3 at
 ff_hot), and in one at ff_hot the fine string moved by 17 mV between the
