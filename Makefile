@@ -55,11 +55,13 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "no GDS from $<, see build/layout/$*.magic.log"; exit 1; }
 	$(PYTHON) layout/resistor_layers.py $@
 
-# Extract the core with its npn13G2 self-heating off, as in its schematic, and
-# leave out the dummy npn units whose terminals are all on VSS
+# Extract the core with its npn13G2 self-heating off, as in its schematic,
+# leave out the dummy npn units whose terminals are all on VSS, and share each
+# rhigh body's capacitance between its terminals, read from Magic's .ext file
+CORE_EXT := build/signoff/extract.extract.bandgap_core/cells/bandgap_core/flat.ext
 build/pex/bandgap_core.spice: build/layout/bandgap_core.gds build/bandgap_core.spice layout/pex_selft.py
 	signoff extract layout/extract.toml bandgap_core
-	$(PYTHON) layout/pex_selft.py build/extracted/bandgap_core.spice $@
+	$(PYTHON) layout/pex_selft.py build/extracted/bandgap_core.spice $(CORE_EXT) $@
 
 layout: $(LAYOUTS:%=build/layout/%.gds) build/pex/bandgap_core.spice
 
