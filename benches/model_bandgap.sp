@@ -19,6 +19,9 @@ xbuf vin 0 eni enb vea gate ib2 gate_buffer
 xpass vin 0 eni gate vout vfb pass_stage
 rload vout 0 120
 
+* Lead load, 1 mA for the first point of each sweep only
+ilead vout 0 dc 0
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -30,47 +33,55 @@ set noaskquit
 * samples at ff_hot on "timestep too small".
 optran 0 0 0 20n 100u 20u
 
-* Give every node a 1 Tohm shunt, because an npn13G2's inner base node
-* can float in the operating-point transient and stop it on a singular matrix.
-option rshunt=1e12
+* Give every node a 10 Tohm shunt, because an npn13G2's inner node can
+* float while the supply ramps from zero. A 1 Tohm shunt held VREF 3.9 mV
+* below the tap at ss_cold in this analysis, as the shunts on the reference
+* filter's 30 nodes drew current through its 39 Mohm; with 10 Tohm that is
+* a tenth, and with 100 Tohm the transient stopped at 85 C (design notes,
+* "Node shunts and the reference filter").
+option rshunt=1e13
 
-* VREF and its noise at the corner's temperature
-op
-print v(vref) > vref.txt
+* VREF and its noise at the corner's temperature. Each sweep leads with
+* 1 mA more load and keeps its second point, because the first point after
+* the operating-point transient still carries the transient's state, where
+* VREF is still on the filter's charge.
+dc ilead 1m 0 -1m
+let vref = v(vref)[1]
+print vref > vref.txt
 
 * Fine-string nodes, VREF at every trim code
-let fs0 = v(xbg.xopen.xcore.fs0)
-let fs1 = v(xbg.xopen.xcore.fs1)
-let fs2 = v(xbg.xopen.xcore.fs2)
-let fs3 = v(xbg.xopen.xcore.fs3)
-let fs4 = v(xbg.xopen.xcore.fs4)
-let fs5 = v(xbg.xopen.xcore.fs5)
-let fs6 = v(xbg.xopen.xcore.fs6)
-let fs7 = v(xbg.xopen.xcore.fs7)
-let fs8 = v(xbg.xopen.xcore.fs8)
-let fs9 = v(xbg.xopen.xcore.fs9)
-let fs10 = v(xbg.xopen.xcore.fs10)
-let fs11 = v(xbg.xopen.xcore.fs11)
-let fs12 = v(xbg.xopen.xcore.fs12)
-let fs13 = v(xbg.xopen.xcore.fs13)
-let fs14 = v(xbg.xopen.xcore.fs14)
-let fs15 = v(xbg.xopen.xcore.fs15)
-let fs16 = v(xbg.xopen.xcore.fs16)
-let fs17 = v(xbg.xopen.xcore.fs17)
-let fs18 = v(xbg.xopen.xcore.fs18)
-let fs19 = v(xbg.xopen.xcore.fs19)
-let fs20 = v(xbg.xopen.xcore.fs20)
-let fs21 = v(xbg.xopen.xcore.fs21)
-let fs22 = v(xbg.xopen.xcore.fs22)
-let fs23 = v(xbg.xopen.xcore.fs23)
-let fs24 = v(xbg.xopen.xcore.fs24)
-let fs25 = v(xbg.xopen.xcore.fs25)
-let fs26 = v(xbg.xopen.xcore.fs26)
-let fs27 = v(xbg.xopen.xcore.fs27)
-let fs28 = v(xbg.xopen.xcore.fs28)
-let fs29 = v(xbg.xopen.xcore.fs29)
-let fs30 = v(xbg.xopen.xcore.fs30)
-let fs31 = v(xbg.xopen.xcore.fs31)
+let fs0 = v(xbg.xopen.xcore.fs0)[1]
+let fs1 = v(xbg.xopen.xcore.fs1)[1]
+let fs2 = v(xbg.xopen.xcore.fs2)[1]
+let fs3 = v(xbg.xopen.xcore.fs3)[1]
+let fs4 = v(xbg.xopen.xcore.fs4)[1]
+let fs5 = v(xbg.xopen.xcore.fs5)[1]
+let fs6 = v(xbg.xopen.xcore.fs6)[1]
+let fs7 = v(xbg.xopen.xcore.fs7)[1]
+let fs8 = v(xbg.xopen.xcore.fs8)[1]
+let fs9 = v(xbg.xopen.xcore.fs9)[1]
+let fs10 = v(xbg.xopen.xcore.fs10)[1]
+let fs11 = v(xbg.xopen.xcore.fs11)[1]
+let fs12 = v(xbg.xopen.xcore.fs12)[1]
+let fs13 = v(xbg.xopen.xcore.fs13)[1]
+let fs14 = v(xbg.xopen.xcore.fs14)[1]
+let fs15 = v(xbg.xopen.xcore.fs15)[1]
+let fs16 = v(xbg.xopen.xcore.fs16)[1]
+let fs17 = v(xbg.xopen.xcore.fs17)[1]
+let fs18 = v(xbg.xopen.xcore.fs18)[1]
+let fs19 = v(xbg.xopen.xcore.fs19)[1]
+let fs20 = v(xbg.xopen.xcore.fs20)[1]
+let fs21 = v(xbg.xopen.xcore.fs21)[1]
+let fs22 = v(xbg.xopen.xcore.fs22)[1]
+let fs23 = v(xbg.xopen.xcore.fs23)[1]
+let fs24 = v(xbg.xopen.xcore.fs24)[1]
+let fs25 = v(xbg.xopen.xcore.fs25)[1]
+let fs26 = v(xbg.xopen.xcore.fs26)[1]
+let fs27 = v(xbg.xopen.xcore.fs27)[1]
+let fs28 = v(xbg.xopen.xcore.fs28)[1]
+let fs29 = v(xbg.xopen.xcore.fs29)[1]
+let fs30 = v(xbg.xopen.xcore.fs30)[1]
+let fs31 = v(xbg.xopen.xcore.fs31)[1]
 print fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15 fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30 fs31 > fine.txt
 alter vsup acmag=1
 noise v(vref) vsup dec 20 10 100k
@@ -80,13 +91,16 @@ wrdata vref_noise.txt vref_noise
 
 * VREF at both ends of the temperature range and at room
 option temp=-40
-op
-print v(vref) > vref_cold.txt
+dc ilead 1m 0 -1m
+let vref = v(vref)[1]
+print vref > vref_cold.txt
 option temp=27
-op
-print v(vref) > vref_room.txt
+dc ilead 1m 0 -1m
+let vref = v(vref)[1]
+print vref > vref_room.txt
 option temp=85
-op
-print v(vref) > vref_hot.txt
+dc ilead 1m 0 -1m
+let vref = v(vref)[1]
+print vref > vref_hot.txt
 .endc
 .end

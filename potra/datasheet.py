@@ -37,7 +37,7 @@ NOISE_CORNER = "tt"
 NOISE_SPLIT = {"reference": "model, reference", "amplifier": "model, amplifier",
                "divider": "model, divider", "model": "model, total"}
 VREF_POINTS = (("cold", -40.0), ("room", 27.0), ("hot", 85.0))
-VREF_NAME = "v(vref)"
+VREF_NAME = "vref"
 MISMATCH_RECORDS = (("transistors", "mismatch_vout_transistors.txt"),
                     ("model", "mismatch_vout_model.txt"))
 MIN_SAMPLES = 2

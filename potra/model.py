@@ -264,8 +264,8 @@ def load_blocks(directory):
         raise MeasureError(f"{path('divider.txt')}: output held at {vout} V")
 
     return Blocks(
-        vref=read_value(path("vref.txt"), "v(vref)"),
-        vref_temperature={name: read_value(path(f"vref_{name}.txt"), "v(vref)") for name, _ in TEMPERATURES},
+        vref=read_value(path("vref.txt"), "vref"),
+        vref_temperature={name: read_value(path(f"vref_{name}.txt"), "vref") for name, _ in TEMPERATURES},
         vref_noise=read_spectrum(path("vref_noise.txt"), "vref_noise"),
         fine=fine,
         vref_in=read_value(path("vref_in.txt"), "vref_in"),

@@ -61,8 +61,8 @@ def write_value(directory, name, value):
 
 def circuit_output(directory, load=model.FULL_LOAD):
     path = os.path.join(directory, "dc.txt")
-    # ngspice names a current source's sweep i-sweep
-    load_column, vout = columns(read_table(path), ("i-sweep", "vout"), path)
+    # The dc bench sets its scale to the load current, iload
+    load_column, vout = columns(read_table(path), ("iload", "vout"), path)
     at_load = np.isclose(load_column, load, rtol=1e-6, atol=1e-9)
     if np.count_nonzero(at_load) != 1:
         raise MeasureError(f"{path}: no single row at {load * 1e3:g} mA")
@@ -87,7 +87,7 @@ def write_noise_split(directory, blocks):
 def run(directory, header, netlist):
     # Simulate the blocks in the order their parameters need
     simulate("model_bandgap", directory, header, netlist)
-    vref = model.read_value(os.path.join(directory, "vref.txt"), "v(vref)")
+    vref = model.read_value(os.path.join(directory, "vref.txt"), "vref")
     write_value(directory, "vref_in", vref)
     simulate("model_error_amp", directory, header, netlist, {"vref_in": vref})
     simulate("model_divider", directory, header, netlist)

@@ -73,7 +73,7 @@ def write_spec(spec, with_model=True):
             write_blocks(model)
             for point, temperature in datasheet.VREF_POINTS:
                 (model / f"vref_{point}.txt").parent.mkdir(parents=True, exist_ok=True)
-                (model / f"vref_{point}.txt").write_text(f"v(vref) = {0.6 + 1e-5 * temperature:.6e}\n")
+                (model / f"vref_{point}.txt").write_text(f"vref = {0.6 + 1e-5 * temperature:.6e}\n")
             density = 1e-6 / np.sqrt(FREQUENCY)
             write_table(model / "model_noise.txt",
                         {"frequency": FREQUENCY, "reference": 0.8 * density,
@@ -257,21 +257,21 @@ def test_noise_plot_fails_on_model_table_without_split(tmp_path):
 
 def test_vref_reads_ngspice_print(tmp_path):
     source = tmp_path / "vref_room.txt"
-    source.write_text("\nv(vref) = 6.01e-01\n")
-    assert datasheet.read_value(source, "v(vref)") == pytest.approx(0.601, abs=1e-12)
+    source.write_text("\nvref = 6.01e-01\n")
+    assert datasheet.read_value(source, "vref") == pytest.approx(0.601, abs=1e-12)
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "0 lines"),
     ("v(vbg) = 1.2\n", "0 lines"),
-    ("v(vref) = 6.01e-01\nv(vref) = 6.02e-01\n", "2 lines"),
-    ("v(vref) = six\n", "not a number"),
+    ("vref = 6.01e-01\nvref = 6.02e-01\n", "2 lines"),
+    ("vref = six\n", "not a number"),
 ])
 def test_vref_fails_on_garbled_print(tmp_path, text, message):
     source = tmp_path / "vref_hot.txt"
     source.write_text(text)
     with pytest.raises(MeasureError, match=message):
-        datasheet.read_value(source, "v(vref)")
+        datasheet.read_value(source, "vref")
 
 
 def test_record_skips_comments(tmp_path):

@@ -33,11 +33,11 @@ def write_blocks(folder, loop=1e6, vos=VOS, ratio=RATIO, density=100e-9):
     frequency = np.logspace(1, 7, 121)
     flat = np.ones_like(frequency)
 
-    (folder / "vref.txt").write_text(f"v(vref) = {VREF}\n")
+    (folder / "vref.txt").write_text(f"vref = {VREF}\n")
     (folder / "fine.txt").write_text("".join(f"fs{node} = {value:.6e}\n" for node, value in enumerate(FINE)))
     (folder / "vref_in.txt").write_text(f"vref_in = {VREF}\n")
     for name, value in (("cold", 0.600), ("room", 0.601), ("hot", 0.6005)):
-        (folder / f"vref_{name}.txt").write_text(f"v(vref) = {value}\n")
+        (folder / f"vref_{name}.txt").write_text(f"vref = {value}\n")
     (folder / "divider.txt").write_text(f"v(vfb) = {ratio * 1.2}\nv(vout) = 1.2\n")
     write_table(folder / "vref_noise.txt", {"frequency": frequency, "vref_noise": density * flat})
     write_table(folder / "error_amp_dc.txt", {"vfb": vfb, "vea": vea, "replica": VBAL * np.ones_like(vfb),
@@ -204,7 +204,7 @@ def test_garbled_table_fails(tmp_path):
 
 def test_garbled_value_fails(tmp_path):
     print("garbled VREF")
-    (write_blocks(tmp_path) / "vref.txt").write_text("v(vref) = nan\n")
+    (write_blocks(tmp_path) / "vref.txt").write_text("vref = nan\n")
     with pytest.raises(MeasureError):
         model.load_blocks(tmp_path)
 
@@ -226,9 +226,13 @@ def test_amplifier_that_never_balances_fails(tmp_path):
 
 def test_circuit_output_takes_the_full_load_row(tmp_path):
     print("whole circuit at 10 mA")
-    write_table(tmp_path / "dc.txt", {"i-sweep": [0, 5e-3, 10e-3], "vout": [1.21, 1.2, 1.19]})
+    write_table(tmp_path / "dc.txt", {"iload": [0, 5e-3, 10e-3], "vout": [1.21, 1.2, 1.19]})
     assert model_bench.circuit_output(tmp_path) == pytest.approx(1.19)
-    write_table(tmp_path / "dc.txt", {"i-sweep": [0, 5e-3], "vout": [1.21, 1.2]})
+    write_table(tmp_path / "dc.txt", {"iload": [0, 5e-3], "vout": [1.21, 1.2]})
+    with pytest.raises(MeasureError):
+        model_bench.circuit_output(tmp_path)
+    print("a table without the dc bench's load column fails")
+    write_table(tmp_path / "dc.txt", {"i-sweep": [0, 5e-3, 10e-3], "vout": [1.21, 1.2, 1.19]})
     with pytest.raises(MeasureError):
         model_bench.circuit_output(tmp_path)
 
@@ -239,7 +243,7 @@ def test_compare_reports_error_both_ways(tmp_path):
     frequency = np.logspace(1, 5, 81)
     write_table(tmp_path / "noise.txt", {"frequency": frequency, "onoise": 200e-9 * np.ones_like(frequency)})
     for circuit, error in ((1.200, 4.0), (1.210, 6.0)):
-        write_table(tmp_path / "dc.txt", {"i-sweep": [0, 10e-3], "vout": [1.21, circuit]})
+        write_table(tmp_path / "dc.txt", {"iload": [0, 10e-3], "vout": [1.21, circuit]})
         figures = model_bench.compare(tmp_path)
         assert figures["vout_v"] == pytest.approx(1.204, abs=1e-6)
         assert figures["error_mv"] == pytest.approx(error, abs=1e-3)
