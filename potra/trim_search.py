@@ -20,6 +20,8 @@ SAME_DIE = 0.5e-3
 FULL_LOAD = 10e-3
 # The search reads the output at 0, 2.5, 5, 7.5 and 10 mA
 LOAD_POINTS = 5
+# The trimmed output is swept over load at these temperatures, each in its own table
+SWEEP_TABLES = {"m40": "trim_sweep_m40.txt", "27": "trim_sweep_27.txt", "85": "trim_sweep_85.txt"}
 
 
 def pin_resistors(code):
@@ -65,14 +67,22 @@ def centre_code(loaded, vout, vfb, fine, target=TARGET):
 
 def sweep_extremes(path):
     """Lowest and highest output of the load sweep."""
-    load, vout = columns(read_table(path), ("i-sweep", "vout"), path)
+    load, vout = columns(read_table(path), ("iload", "vout"), path)
     if load.min() > 1e-9 or load.max() < FULL_LOAD * (1 - 1e-6):
         raise MeasureError(f"{path}: sweep covers {load.min() * 1e3:g} to {load.max() * 1e3:g} mA,"
                            " not 0 to 10 mA")
     return float(vout.min()), float(vout.max())
 
 
-def run(directory, header, netlist, temperature):
+def trimmed_extremes(directory):
+    """Lowest and highest output of each temperature's sweep, and of all three."""
+    extremes = {name: sweep_extremes(os.path.join(directory, table)) for name, table in SWEEP_TABLES.items()}
+    low = min(low for low, _ in extremes.values())
+    high = max(high for _, high in extremes.values())
+    return extremes, low, high
+
+
+def run(directory, header, netlist):
     # Find the code from one operating point at code 16
     simulate("trim_search", directory, header, netlist, pin_resistors(PRESET_CODE))
     operating_point = os.path.join(directory, "search_op.txt")
@@ -86,12 +96,12 @@ def run(directory, header, netlist, temperature):
           f" predicted {predicted[code]:.4f} V at 5 mA", file=sys.stderr)
 
     # Verify it and sweep load and temperature
-    simulate("trim_check", directory, header, netlist, {**pin_resistors(code), "corner_temp": temperature})
+    simulate("trim_check", directory, header, netlist, pin_resistors(code))
     verified = read_value(os.path.join(directory, "verify_op.txt"), "vout")
     moved = np.abs(read_fine(os.path.join(directory, "verify_fine.txt")) - fine).max()
     if moved > SAME_DIE:
         raise MeasureError(f"fine string moved by {moved * 1e3:.2f} mV between the two runs")
-    low, high = sweep_extremes(os.path.join(directory, "trim_sweep.txt"))
+    extremes, low, high = trimmed_extremes(directory)
 
     figures = {
         "code": float(code),
@@ -104,6 +114,9 @@ def run(directory, header, netlist, temperature):
         "vout_low": low,
         "vout_high": high,
     }
+    for name, (low, high) in extremes.items():
+        figures[f"vout_low_{name}"] = low
+        figures[f"vout_high_{name}"] = high
 
     # Keep the figures beside the tables for the mismatch record
     figures = {name: float(value) for name, value in figures.items()}
@@ -117,15 +130,11 @@ def main():
         directory = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as error:
         print(f"trim_search: {error.args[0]} is not set", file=sys.stderr)
         return 2
-    except ValueError:
-        print(f"trim_search: SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']} is not a number", file=sys.stderr)
-        return 2
     try:
-        figures = run(directory, header, netlist, temperature)
+        figures = run(directory, header, netlist)
     except (SimulationError, MeasureError) as error:
         print(f"trim_search: {error}", file=sys.stderr)
         return 1

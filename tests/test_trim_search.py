@@ -78,7 +78,7 @@ def test_predict_fails_on_unordered_string():
 # Load sweep
 
 def write_sweep(path, load, vout):
-    write_table(path, {"i-sweep": load, "vout": vout})
+    write_table(path, {"iload": load, "vout": vout})
     return str(path)
 
 
@@ -114,12 +114,20 @@ def test_command_fails_without_environment(tmp_path, monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_command_fails_on_garbled_temperature(tmp_path, monkeypatch, capsys):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.setenv(name, str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
-    assert trim_search.main() != 0
-    assert "not a number" in capsys.readouterr().err
+@pytest.mark.parametrize("cold, hot", [((1.181, 1.204), (1.196, 1.219)), ((1.196, 1.219), (1.181, 1.204))])
+def test_trimmed_extremes_over_three_temperatures(tmp_path, cold, hot):
+    print("lowest and highest over the -40, 27 and 85 C sweeps, either way round")
+    load = [10e-3, 7.5e-3, 5e-3, 2.5e-3, 0]
+    for name, (low, high) in (("m40", cold), ("27", (1.190, 1.210)), ("85", hot)):
+        write_sweep(tmp_path / trim_search.SWEEP_TABLES[name], load, np.linspace(low, high, 5))
+    extremes, low, high = trim_search.trimmed_extremes(str(tmp_path))
+    assert (low, high) == pytest.approx((1.181, 1.219))
+    assert extremes["m40"] == pytest.approx(cold)
+    assert extremes["85"] == pytest.approx(hot)
+    print("a missing temperature's table fails")
+    (tmp_path / trim_search.SWEEP_TABLES["27"]).unlink()
+    with pytest.raises(MeasureError):
+        trim_search.trimmed_extremes(str(tmp_path))
 
 
 # Mismatch record
