@@ -33,13 +33,13 @@ set noaskquit
 * samples at ff_hot on "timestep too small".
 optran 0 0 0 20n 100u 20u
 
-* Give every node a 10 Tohm shunt, because an npn13G2's inner node can
-* float while the supply ramps from zero. A 1 Tohm shunt held VREF 3.9 mV
-* below the tap at ss_cold in this analysis, as the shunts on the reference
-* filter's 30 nodes drew current through its 39 Mohm; with 10 Tohm that is
-* a tenth, and with 100 Tohm the transient stopped at 85 C (design notes,
-* "Node shunts and the reference filter").
-option rshunt=1e13
+* Give every node a 1 Tohm shunt, because an npn13G2's inner node floats
+* while the supply ramps from zero: with 10 Tohm the transient stopped in 10
+* of 26 runs at ff_hot and 85 C. In a dc point the shunts on the reference
+* filter's nodes draw current through its 39 Mohm and hold VREF up to
+* 3.9 mV below the tap (ss_cold), so the output reads up to about 8 mV low
+* (design notes, "Node shunts and the reference filter").
+option rshunt=1e12
 
 * VREF and its noise at the corner's temperature. Each sweep leads with
 * 1 mA more load and keeps its second point, because the first point after

@@ -45,8 +45,8 @@ alter vsup dc=3.3
 * Reach 5 mA by the search's load steps down from 12.5 mA, from the same
 * operating-point transient (see the search's deck)
 optran 0 0 0 20n 100u 20u
-* A 10 Tohm shunt on every node, as in the dc bench
-option rshunt=1e13
+* A 1 Tohm shunt on every node, as in the dc bench
+option rshunt=1e12
 dc iload 12.5m 5m -2.5m
 let vout = v(vout)[3]
 let corner_vdd = v(corner)[3]

@@ -50,8 +50,8 @@ alter vsup dc=3.3
 * 100 us, as in the dc bench: with 50 ns steps over 30 us, 9 of 90 samples
 * of the trim record stopped with "timestep too small" in this transient.
 optran 0 0 0 20n 100u 20u
-* A 10 Tohm shunt on every node, as in the dc bench
-option rshunt=1e13
+* A 1 Tohm shunt on every node, as in the dc bench
+option rshunt=1e12
 dc iload 12.5m 0 -2.5m
 
 * Output at 0, 2.5, 5, 7.5 and 10 mA (points 5 to 1), and the divider tap and

@@ -713,3 +713,96 @@ within 0.08 mV. Both samples still met the trimmed rows (1.192 V to 1.215 V
 over 0 to 10 mA). The verifying run starts from its own operating-point
 transient, and this is the size of the transient-state offsets found in the
 dc bench, but the cause was not checked.
+
+Model bench after the dc bench's new table
+------------------------------------------
+
+The ``.ci/run`` of commit 0b5f7fe failed its spec check: the model bench
+still read the dc bench's load column as ``i-sweep``, which the dc bench had
+renamed ``iload`` when it began to drop its lead point (commit bf3f006), so
+both model rows went unmeasured and the planted fault ``fault_divider_tap``
+could catch nothing. The model bench reads ``iload`` now, and a table with
+the old name fails its test.
+
+Read against the dc bench's true operating point at 10 mA, the model then
+missed the circuit by 4.7 mV at tt and 7.2 mV at ss_cold (``signoff sim`` of
+the model bench on commit 0b5f7fe with that fix), where it had agreed within
+0.7 mV with the lead point that still carried the transient's state. The
+next two notes give the causes.
+
+Node shunts and the reference filter
+------------------------------------
+
+Every bench gives each node a 1 Tohm shunt (``option rshunt=1e12``) against
+floating inner nodes. In a dc analysis those shunts draw current through the
+reference filter's 39 Mohm of rhigh from the filter's 30 nodes and the inner
+nodes of its capacitors and resistors. At ss_cold the dc solution of the
+model's bandgap bench held VREF 3.9 mV below the tap (0.6020 V against
+0.6059 V); with 1000 Tohm shunts (``rshunt=1e15``) the two lay within
+1.3 uV (0.6060883 V and 0.6060895 V). A probe in series with the filter's
+last resistor read 28 pA into VREF. Through the divider, the dc bench's
+output at ss_cold then lies about twice that drop low, some 7.8 mV (inferred
+from the drop), and the trim search carries the same bias. In a transient of
+a few milliseconds the same currents move VREF by microvolts only.
+
+A weaker shunt is not free. With 1000 Tohm both dc runs at tt and 85 C
+stopped in the operating-point transient with "timestep too small" at a Q2
+unit, and with 100 Tohm the one at 2.7 V did too. With 10 Tohm the six dc
+runs at tt all ran (``signoff sim`` of the dc bench at tt), reading 0.5 mV to
+0.6 mV below the 1000 Tohm figures at -40 C and 27 C, but at ff_hot both
+runs at 85 C and 8 of 20 mismatch samples stopped in the same way, and the
+trim check's sweep at 85 C stopped at ff_hot. So every bench keeps 1 Tohm,
+and the dc rows carry the bias: vout_low reads low by up to about 8 mV,
+which is the safe side, and vout_high also reads low by as much, which is
+not. At tt and 10 Tohm, the dc bench gave 1.1962 V to 1.2018 V at 10 mA and
+at most 1.2274 V at no load (tt, 85 C, 2.7 V). The cause of the stops with a
+weak shunt was not found.
+
+The model's bandgap bench now takes VREF at each temperature from a dc point
+that follows a lead point with 1 mA more load, as the dc bench does, in
+place of the operating-point transient's end, which left VREF 0.77 mV below
+its settled value at ss_cold. Both then see the shunts' bias alike, and the
+model met the circuit within 0.88 mV at tt, 0.62 mV at ss_cold and 0.86 mV
+at ff_hot (``signoff sim`` of the model bench at each corner, on the
+netlist of the next note).
+
+Floating resistor bodies
+------------------------
+
+Magic extracts the body of each rhigh resistor as a net of its own that no
+device touches: its capacitance to the substrate, to the metal above and to
+its own heads sits on that net, and the sign-off gives it a 1e15 ohm path to
+ground. The drawn core has 98 such nets (read from Magic's ``.ext`` records,
+which name each resistor's body and heads). Without the node shunt, the idle
+bench's operating point was singular at one of them and stopped at its first
+time point (tt, commit 0b5f7fe), so the idle bench now shunts its nodes like
+the others. With copies of the netlist in which those nets were joined to
+VSS, the three runs that had stopped with "timestep too small" at the core's
+npn units as the start began ran to the end: the 1 ms supply ramp at ss_cold,
+the enable ramp at ff_hot and the idle bench at tt without its shunt. The
+supply ramp and the enable ramp also ran to the end with the schematic core. A body is the resistor
+itself, so the simulation netlist of the drawn core now gives half of each
+body's capacitance to each terminal of its resistor, and the body net goes
+(``layout/pex_selft.py``). With that netlist the supply ramp at ss_cold, the
+enable ramp at ff_hot and the idle bench at tt (with its shunt) ran to the
+end in ``signoff sim`` runs of each bench at that corner. Which resistor owns
+a body comes from the ``.ext`` records, matched to the netlist's resistors by
+size and by the names of their heads.
+
+Before this was found, the supply ramp's stop was tried against other
+settings in copies of its deck: with ``itl4=100``, with ``abstol=1e-10`` and
+with trapezoidal integration it stopped at the same instant (0.6988 ms), and
+with ``gmin=1e-14`` or ``chgtol=1e-12`` it ran on, which says little, as the
+stops shift with small changes. The waveforms up to the stop show the supply
+monitor's output rising through 0.84 V and ENI about to rise.
+
+Trimmed output over temperature
+-------------------------------
+
+The trim check swept the trimmed output over load at the corner's own
+temperature only. It now sweeps it at the corner's supply at -40 C, 27 C and
+85 C, each sweep from its own operating-point transient and led by a point at
+12.5 mA that is dropped; the search and the verifying run reach 5 mA by the
+same load steps down from 12.5 mA. Its operating-point transients take steps
+of at most 20 ns over 100 us, as in the dc bench; with 50 ns steps over
+30 us, 9 of 90 samples of the trim record had stopped in them.

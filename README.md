@@ -323,7 +323,12 @@ self-heating comes back on, and the dc bench at ff_hot stops on it.
 `layout/pex_selft.py` sets `selft=0` on the extracted core, as the schematic
 does, and leaves out the 104 dummy npn units whose four terminals are all on
 VSS, which the schematic does not have and LVS ignores (design notes,
-"Shorted dummy npn units"); the core is signed off on that netlist.
+"Shorted dummy npn units"). Magic also writes the body of each of the 98
+rhigh resistors as a net that no device touches, with only its capacitance
+on it; the script gives half of each body's capacitance to each terminal of
+its resistor, read from Magic's `.ext` records, because left floating these
+nets stopped long transients as the core started (design notes, "Floating
+resistor bodies"). The core is signed off on that netlist.
 
 ## Using it
 
