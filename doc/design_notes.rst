@@ -787,7 +787,9 @@ body's capacitance to each terminal of its resistor, and the body net goes
 enable ramp at ff_hot and the idle bench at tt (with its shunt) ran to the
 end in ``signoff sim`` runs of each bench at that corner. Which resistor owns
 a body comes from the ``.ext`` records, matched to the netlist's resistors by
-size and by the names of their heads.
+size and by the names of their heads. The whole run that followed still
+stopped in three other runs (next but one note), so the floating bodies are
+not the whole cause of the stops.
 
 Before this was found, the supply ramp's stop was tried against other
 settings in copies of its deck: with ``itl4=100``, with ``abstol=1e-10`` and
@@ -806,3 +808,25 @@ temperature only. It now sweeps it at the corner's supply at -40 C, 27 C and
 same load steps down from 12.5 mA. Its operating-point transients take steps
 of at most 20 ns over 100 us, as in the dc bench; with 50 ns steps over
 30 us, 9 of 90 samples of the trim record had stopped in them.
+
+Third sign-off run with the trimmed core
+----------------------------------------
+
+The ``.ci/run`` of commit ec08397 (clean clone, empty HOME, nothing else
+running) took 58 minutes on 8 cores: 2428 s for the spec check and 855 s
+for the planted faults, all three of which were caught. 52 of its 56 rows
+were measured and met, among them every trimmed row at -40, 27 and 85 C at
+each corner and in the 10 samples at tt (1.1830 V to 1.2191 V), the
+quiescent current, both supply ramps at every corner and the model's
+agreement (0.88 mV at worst). Three runs stopped with "timestep too small"
+at the drawn core's npn13G2 units, where none had stopped in the run of
+commit d4b2fa2: dc sample 30 at ff_hot and 3.6 V in its operating-point
+transient, the slow supply ramp with EN on VIN at tt (0.574 ms, VIN at
+1.894 V) and the enable ramp at tt (1.262 ms, EN at 2.061 V). In both ramps
+the last points show the supply monitor or the Schmitt trigger switching and
+ENI pulled a few tens of microvolts below ground just before it rises, as in
+the stops of the earlier runs: the stop comes with the internal enable's
+edge, which releases the core's clamps and starts it. The pending list
+names the four rows these runs leave unmeasured. The run ended SIGNOFF FAIL
+because those rows were not yet listed; the drawn cells' own configurations
+were not reached.

@@ -147,8 +147,12 @@ exception to the sg13_hv and npn13G2 rule, because the kit has no 3.3 V
 standard cells. They lie in the core domain, not in the hard macro, which
 keeps sg13_hv and npn13G2 only.
 
-The 30-sample record of the trimmed output is `doc/trim.rst`, written by
-`make trim-mismatch` on commit b32ae17 (about an hour on 8 cores). Of its 90
+The trim search's verifying run sweeps the trimmed output over 0 to 10 mA at
+the corner's supply and at -40 C, 27 C and 85 C, and the trimmed rows take
+the lowest and highest of the three sweeps. The 30-sample record of the
+trimmed output is `doc/trim.rst`, written by `make trim-mismatch` on commit
+b32ae17 (about an hour on 8 cores), whose sweep ran at the corner's own
+temperature only and has not been rerun since. Of its 90
 samples, 80 gave figures, and every one of them lies within 1.200 V ± 25 mV
 over 0 to 10 mA at its corner's supply and temperature (1.1850 V to
 1.2174 V, codes 6 to 17). Ten samples gave none: nine stopped with "timestep
@@ -168,20 +172,17 @@ subcircuits, and the trim bench runs it on VOUT in the whole circuit.
 ## Results
 
 The figures come from `.ci/run` (`make test`) on a clean clone of commit
-d4b2fa2 with an empty HOME, the first whole run in which every block of the
-trim took part, which ran `signoff run` on `signoff/potra.toml` and on the
-three configurations of the drawn cells. The four dc rows (vout_low,
-vout_high and their mismatch rows) come instead from `signoff sim
-signoff/potra.toml dc` on commit bf3f006, whose dc bench discards the first
-point of its sweep (design notes, "Starting guesses in place of the
-operating-point transient"). In every row of `signoff/potra.toml` the bandgap
-core, its OTA and its start-up are simulated from their extracted layouts,
-and the other blocks from their schematics (the sign-off calls such a figure
-"met on the schematic" because not every block is drawn). The typical corner
-is tt at 3.3 V and 27 C. The worst column is the worst of tt, ss_cold (2.7 V,
--40 C) and ff_hot (3.6 V, 85 C) over the row's conditions. A mismatch row
-gives the mean less or plus three sigma of 30 samples unless it says
-otherwise.
+ec08397 with an empty HOME, which ran `signoff run` on `signoff/potra.toml`.
+In every row of `signoff/potra.toml` the bandgap core, its OTA and its
+start-up are simulated from their extracted layouts, and the other blocks
+from their schematics (the sign-off calls such a figure "met on the
+schematic" because not every block is drawn). The typical corner is tt at
+3.3 V and 27 C. The worst column is the worst of tt, ss_cold (2.7 V, -40 C)
+and ff_hot (3.6 V, 85 C) over the row's conditions. A mismatch row gives the
+mean less or plus three sigma of 30 samples unless it says otherwise. The dc
+rows carry the bias of the benches' node shunts, which hold VREF up to
+3.9 mV below the tap in a dc point and so read the output up to about 8 mV
+low (design notes, "Node shunts and the reference filter").
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
@@ -189,37 +190,37 @@ otherwise.
 | regulation | 1.14 V to 1.26 V | 1.198 V | 1.205 V (ff_hot) | met |
 | vout_low | at least 1.14 V | 1.190 V to 1.197 V | 1.189 V (ss_cold, -40 C, 2.7 V) | met |
 | vout_high | at most 1.26 V | 1.210 V to 1.223 V | 1.227 V (ff_hot, 85 C, 2.7 V) | met |
-| vout_low_mismatch | at least 1.14 V | 1.179 V (2.7 V) | 1.174 V (ss_cold, 2.7 V) | met |
-| vout_high_mismatch | at most 1.26 V | 1.230 V (2.7 V) | 1.241 V (ff_hot, 2.7 V) | met |
+| vout_low_mismatch | at least 1.14 V | | lowest sample 1.177 V (ss_cold, 2.7 V); ff_hot 3.6 V sample 30 not measured | not measured (1) |
+| vout_high_mismatch | at most 1.26 V | | highest sample 1.237 V (ff_hot); ff_hot 3.6 V sample 30 not measured | not measured (1) |
 | wake_time | at most 50 us | 10.0 us | 15.8 us (ss_cold) | met |
 | wake_time_mismatch | at most 50 us | 10.0 us | 10.6 us (tt, sample 3) | met |
-| start_ramp | 1.14 V to 1.26 V | 1.200 V | 1.205 V (ff_hot) | met |
+| start_ramp | 1.14 V to 1.26 V | not measured | ss_cold and ff_hot met | not measured (1) |
 | undershoot | at most 60 mV | 22.4 mV | 24.5 mV (ff_hot) | met |
 | phase_margin | at least 45 deg | 70 deg (10 mA) | 58 deg (ss_cold, 10 mA) | met |
-| bandgap_phase_margin | at least 45 deg | 61 deg | 61 deg (tt) | met |
+| bandgap_phase_margin | at least 45 deg | 71 deg | 71 deg (ss_cold) | met |
 | psrr_1k | at least 40 dB | 60 dB | 54 dB (ss_cold) | met |
-| quiescent_current | at most 80 uA | not measured | | not measured (1) |
-| shutdown_current | at most 1 uA (ff_hot) | | 0.032 uA | met |
-| model_agreement | at most 5 mV | 0.7 mV | 0.7 mV (tt) | met |
-| wake_time_10us (stretch) | at most 10 us | 10.0 us | 15.8 us (ss_cold) | missed, four attempts |
-| output_noise (stretch) | at most 80 uV | 63 uV | 74 uV (ff_hot) | met |
+| quiescent_current | at most 80 uA | 72.9 uA | | met |
+| shutdown_current | at most 1 uA (ff_hot) | | 0.035 uA | met |
+| model_agreement | at most 5 mV | 0.9 mV | 0.9 mV (tt) | met |
+| wake_time_10us (stretch) | at most 10 us | 10.04 us | 15.8 us (ss_cold) | missed, four attempts |
+| output_noise (stretch) | at most 80 uV | 62 uV | 69 uV (ff_hot) | met |
 | wake_peak | at most 1.26 V | 1.201 V | 1.208 V (ff_hot) | met |
 | rewake_peak | at most 1.26 V | 1.222 V | 1.231 V (ff_hot) | met |
 | kick_release | -100 mV to 100 mV | 10.7 mV | 10.7 mV (tt) | met |
-| enable_ramp | no restart | 0 | 0 (ss_cold); ff_hot not measured | not measured (1) |
+| enable_ramp | no restart | not measured | 0 (ss_cold, ff_hot) | not measured (1) |
 | kick_dip | at least -300 mV | -117 mV | -129 mV (ff_hot) | met |
 | wake_inrush | at most 80 mA | 40 mA | 73 mA (ff_hot) | met |
 | vref_peak | at most 0.66 V | 0.607 V | 0.628 V (ff_hot) | met |
 | kick_count | exactly 1 | 1 | 1 | met |
-| supply_ramp_peak | at most 1.26 V | 1.222 V (1 ms) | 1.231 V (ff_hot, 1 ms); ss_cold 1 ms not measured | not measured (1) |
-| supply_ramp_end | 1.14 V to 1.26 V | 1.222 V (1 ms) | 1.230 V (ff_hot, 1 ms); ss_cold 1 ms not measured | not measured (1) |
+| supply_ramp_peak | at most 1.26 V | 1.222 V (1 ms) | 1.231 V (ff_hot, 1 ms) | met |
+| supply_ramp_end | 1.14 V to 1.26 V | 1.222 V (1 ms) | 1.230 V (ff_hot, 1 ms) | met |
 | supply_dip_peak | at most 1.26 V | 1.201 V | 1.208 V (ff_hot) | met |
 | supply_dip_end | 1.14 V to 1.26 V | 1.198 V | 1.205 V (ff_hot) | met |
 | line_step_high | at most 1.26 V | 1.221 V (0 mA) | 1.230 V (ff_hot, 0 mA) | met |
 | line_step_low | at least 1.14 V | 1.196 V (10 mA) | 1.192 V (ss_cold, 10 mA) | met |
 | psrr_10k | at least 30 dB | 60 dB | 54 dB (ss_cold) | met |
-| psrr_100k | at least 30 dB | 57 dB | 51 dB (ss_cold) | met |
-| model_regulation | 1.14 V to 1.26 V | 1.199 V | 1.206 V (ff_hot) | met |
+| psrr_100k | at least 30 dB | 57 dB | 50 dB (ss_cold) | met |
+| model_regulation | 1.14 V to 1.26 V | 1.195 V | 1.190 V (ss_cold) | met |
 | shifter_preset | code 16 | 16 | 16 | met |
 | shifter_write | code 9 | 9 | 9 | met |
 | shifter_hold | code 9 | 9 | 9 | met |
@@ -229,14 +230,14 @@ otherwise.
 | shifter_ramp_preset | code 16 | 16 | 16 | met |
 | register_write | code 9 | 9 | 9 | met |
 | register_lock | code 9 | 9 | 9 | met |
-| trim_settle | at most 20 us | 4.8 us (code 0) | 6.7 us (ss_cold, code 0) | met |
+| trim_settle | at most 20 us | 5.0 us (code 0) | 6.9 us (ss_cold, code 0) | met |
 | trim_low_step | at least 0.8 of a step | 0.92 | 0.92 (tt, code 0) | met |
 | trim_high_step | at least 0.8 of a step | 1.07 | 1.02 (ss_cold, code 31) | met |
-| trim_glitch (stretch) | at most 5 mV | 0.3 mV (code 31) | 0.3 mV (tt, code 31) | met |
-| trimmed_low | at least 1.175 V | 1.186 V | 1.186 V (tt); ss_cold not measured | not measured (1) |
-| trimmed_high | at most 1.225 V | 1.214 V | 1.214 V (ff_hot); ss_cold not measured | not measured (1) |
-| trimmed_low_mismatch | at least 1.175 V, 10 samples | | 1.186 V (tt, sample 5); sample 4 not measured | not measured (1) |
-| trimmed_high_mismatch | at most 1.225 V, 10 samples | | 1.217 V (tt, sample 1); sample 4 not measured | not measured (1) |
+| trim_glitch (stretch) | at most 5 mV | 0.3 mV (code 31) | 0.3 mV (ff_hot, code 31) | met |
+| trimmed_low | at least 1.175 V | 1.185 V | 1.183 V (ss_cold) | met |
+| trimmed_high | at most 1.225 V | 1.217 V | 1.218 V (ff_hot) | met |
+| trimmed_low_mismatch | at least 1.175 V, 10 samples | | 1.184 V (tt, sample 5) | met |
+| trimmed_high_mismatch | at most 1.225 V, 10 samples | | 1.219 V (tt, sample 10) | met |
 | logic_failures | 0 | 0 | | met |
 | logic_reset_unknowns | 0 | 0 | | met |
 | setup_slack_slow | at least 0 ns | 14.95 ns | | met |
@@ -249,28 +250,28 @@ The rows from wake_peak on are the project's own: the first six and the
 start and supply rows come from the design review, the two PSRR rows from the
 reference filter's aim, and the last is the model's own output.
 
-(1) Not measured: in the run of commit d4b2fa2 ngspice stopped with
-"timestep too small" at the core's npn13G2 units in six of its runs, each
-as the start-up began or in an operating-point transient: the idle bench at
-tt, the enable ramp at ff_hot, the 1 ms supply ramp at ss_cold, the trim
-search at ss_cold and in sample 4 at tt, and dc sample 6 at tt and 2.7 V.
-With the dc bench of commit bf3f006, all 198 dc runs finished (`signoff
-sim` of the dc bench alone, 41 minutes on 8 cores). The cause is not found (design
-notes, "Second sign-off run with the trimmed core"), and `signoff/pending`
-lists these rows. The run ended SIGNOFF FAIL, because these rows and a stale
-pending row were not yet listed as they are now. The whole `.ci/run` took
-120 minutes on 8 cores, with other simulations of this work running beside
-it for most of that time, far over the 30 minutes that CI aims at: the dc
-bench's 198 runs, each about 80 s of CPU in its operating-point transient,
-take nearly half of it. The rows of the other
-runs, and every trim, shifter, register, logic and flow row, were met. On a 0.9 V
+(1) Not measured: in the run of commit ec08397 ngspice stopped with
+"timestep too small" at the drawn core's npn13G2 units in three of its
+runs: the slow supply ramp with EN on VIN at tt (start_ramp) and the enable
+ramp at tt, each as the internal enable was about to rise, and dc sample 30
+at ff_hot and 3.6 V in its operating-point transient (the lowest and highest
+sample figures are of the other 179 runs). The cause is not found (design
+notes, "Third sign-off run with the trimmed core"), and `signoff/pending`
+lists these rows. The run ended SIGNOFF FAIL, because these rows were not yet
+listed as they are now. The whole `.ci/run` took 58 minutes on 8 cores with
+nothing else running, about twice the 30 minutes that CI aims at: the dc
+bench's 198 runs, each over a minute of CPU in its operating-point
+transient, are the largest part. All the other rows were met. On a 0.9 V
 supply step in 1 us the output moves by at most 2.1 mV up and 4.5 mV down
-(ss_cold, 10 mA, same run). The drawn cells' own configurations judge one row each,
+(ss_cold, 10 mA, run of commit d4b2fa2). The drawn cells' own configurations judge one row each,
 with that cell extracted and the others from their schematics, and each also
 passes the kit's DRC and LVS. `make signoff` runs them only after
-`signoff/potra.toml` has passed or ended open, so the run of commit d4b2fa2
+`signoff/potra.toml` has passed or ended open, so the run of commit ec08397
 did not reach them; the figures below come from `signoff run` of each on
-commit bf3f006, which ended SIGNOFF PASS for all three:
+commit bf3f006, which ended SIGNOFF PASS for all three. The drawn cells have
+not changed since, but the core's configuration simulates the netlist of
+`layout/pex_selft.py`, which has: run again on commit ec08397 with it, that
+configuration ended SIGNOFF PASS with the same worst vref (0.609 V):
 
 | Configuration | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|---|
@@ -278,7 +279,7 @@ commit bf3f006, which ended SIGNOFF PASS for all three:
 | `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 71 deg | 59 deg (ss_cold) | met |
 | `bandgap_startup` | reference_wake | at most 10 us | 4.2 us | 7.2 us (ss_cold) | met |
 
-The four planted faults are caught: in the run of commit d4b2fa2 the
+The four planted faults are caught: in the run of commit ec08397 the
 start-up lift's gate tied to VIN fails `wake_time`, the divider's tap moved
 up by one unit fails `model_regulation`, and a register that lets a write
 after locking change the code fails `logic_failures`; in the core's own run
