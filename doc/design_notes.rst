@@ -830,3 +830,20 @@ edge, which releases the core's clamps and starts it. The pending list
 names the four rows these runs leave unmeasured. The run ended SIGNOFF FAIL
 because those rows were not yet listed; the drawn cells' own configurations
 were not reached.
+
+Capacitance on the supply monitor's nodes
+-----------------------------------------
+
+The enable buffer's schematic gives its supply monitor's output OK, the
+inverted LOW that feeds its hysteresis back through M16, and the node NP
+between M9 and M13 no load beyond the devices' own capacitance, and the
+schematic netlists carry no junction capacitance. In copies of the three
+runs that stopped in the ``.ci/run`` of commit ec08397, a 10 fF wire load on
+each of OK, LOW and NP let all three run to the end: the slow supply ramp at
+tt (1.1995 V at 1.1 ms), the enable ramp at tt and dc sample 30 at ff_hot
+and 3.6 V, while the unchanged copies stopped at the same instants as in the
+run. As a control, 10 fF on an unrelated node of the error amplifier let the
+supply ramp finish but not the enable ramp, so a small change alone can move
+a stop. The loads are a likely mend, not a proven one, and they are not in
+the design yet: they change every transient, and the design takes them with
+its next whole sign-off run.
