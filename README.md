@@ -270,8 +270,8 @@ passes the kit's DRC and LVS. `make signoff` runs them only after
 did not reach them; the figures below come from `signoff run` of each on
 commit bf3f006, which ended SIGNOFF PASS for all three. The drawn cells have
 not changed since, but the core's configuration simulates the netlist of
-`layout/pex_selft.py`, which has: run again on commit ec08397 with it, that
-configuration ended SIGNOFF PASS with the same worst vref (0.609 V):
+`layout/pex_selft.py`, which has. Run again with `signoff run` on commit
+ec08397, all three ended SIGNOFF PASS with the same worst figures:
 
 | Configuration | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|---|
