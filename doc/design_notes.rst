@@ -844,6 +844,11 @@ tt (1.1995 V at 1.1 ms), the enable ramp at tt and dc sample 30 at ff_hot
 and 3.6 V, while the unchanged copies stopped at the same instants as in the
 run. As a control, 10 fF on an unrelated node of the error amplifier let the
 supply ramp finish but not the enable ramp, so a small change alone can move
-a stop. The loads are a likely mend, not a proven one, and they are not in
-the design yet: they change every transient, and the design takes them with
-its next whole sign-off run.
+a stop. With the three loads drawn into a copy of the enable buffer's
+schematic (``cparasitic`` of 10 fF on OK, LOW and NP, beside its other wire
+loads), ``signoff sim`` of the benches that had lost runs met every row: the
+slow supply ramp at tt (1.1995 V), the enable ramp at tt (no restart), and
+all 66 dc runs at ff_hot, the 60 mismatch samples among them; the wake at tt
+took 10.042 us, as before. That is a likely mend, not a proven one, and it is
+not in the design yet: it changes every transient, so it goes in with the
+next whole sign-off run.
