@@ -72,9 +72,11 @@ rules: layout
 	  $(PYTHON) -m potra.layout_rules build/layout/$$cell.gds $$cell || exit 1; \
 	done
 
-# Draw the picture of the core for the README
-layout-plot: build/layout/bandgap_core.gds
-	$(PYTHON) layout/plot_layout.py $< doc/bandgap_core.png 900
+# Draw the pictures of the drawn cells for the README
+layout-plot: $(LAYOUTS:%=build/layout/%.gds)
+	$(PYTHON) layout/plot_layout.py build/layout/bandgap_core.gds doc/bandgap_core.png 900
+	$(PYTHON) layout/plot_layout.py build/layout/bandgap_ota.gds doc/bandgap_ota.png 600
+	$(PYTHON) layout/plot_layout.py build/layout/bandgap_startup.gds doc/bandgap_startup.png 600
 
 # Draw the datasheet's plots from the last full sign-off run
 datasheet:

@@ -10,9 +10,11 @@ xdut vin 0 en vout potra
 .control
 set wr_vecnames
 set wr_singlescale
-* Give every node a 1 Tohm shunt, because the drawn core's floating metal
-* and an npn13G2's inner node leave the operating point singular; at most
-* 3.6 V over 1 Tohm at each of a few hundred nodes, about 1 nA in all
+* Give every node a 1 Tohm shunt, as the other benches do: without it the
+* operating point was singular at the drawn core's floating resistor bodies
+* (design notes, "Floating resistor bodies"). The shunts add
+* at most a few nA to the supply current (shutdown at ff_hot read 0.035 uA
+* with them, 0.032 uA in an earlier run without)
 option rshunt=1e12
 tran 5n 101u 0 50n
 let isup = -i(vsup)

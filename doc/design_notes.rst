@@ -787,7 +787,9 @@ body's capacitance to each terminal of its resistor, and the body net goes
 enable ramp at ff_hot and the idle bench at tt (with its shunt) ran to the
 end in ``signoff sim`` runs of each bench at that corner. Which resistor owns
 a body comes from the ``.ext`` records, matched to the netlist's resistors by
-size and by the names of their heads. The whole run that followed still
+size and by the names of their heads; a first cut that guessed the owner
+from the body's largest capacitances put 7 of the 98 bodies on a neighbour's
+terminals, checked against those records. The whole run that followed still
 stopped in three other runs (next but one note), so the floating bodies are
 not the whole cause of the stops.
 
@@ -805,7 +807,12 @@ The trim check swept the trimmed output over load at the corner's own
 temperature only. It now sweeps it at the corner's supply at -40 C, 27 C and
 85 C, each sweep from its own operating-point transient and led by a point at
 12.5 mA that is dropped; the search and the verifying run reach 5 mA by the
-same load steps down from 12.5 mA. Its operating-point transients take steps
+same load steps down from 12.5 mA. One sweep nested over temperature in
+1 C steps from a single transient was tried in place of the three at
+ff_hot, but Newton's method failed on steps back from 10 mA to no load and
+ngspice fell back to a new operating-point transient each time; after four
+minutes and four such fallbacks it was stopped. Its
+operating-point transients take steps
 of at most 20 ns over 100 us, as in the dc bench; with 50 ns steps over
 30 us, 9 of 90 samples of the trim record had stopped in them.
 
@@ -852,3 +859,12 @@ all 66 dc runs at ff_hot, the 60 mismatch samples among them; the wake at tt
 took 10.042 us, as before. That is a likely mend, not a proven one, and it is
 not in the design yet: it changes every transient, so it goes in with the
 next whole sign-off run.
+
+Flow under a parallel make
+--------------------------
+
+``make -j4 netlists layout`` on a new checkout failed in the register's flow
+with "No rule to make target ... 2_1_floorplan.sdc", because make's job
+server passes into the stock flow's own make. ``make flow`` alone, or the
+sequential ``make`` that ``.ci/run`` uses, builds it (48 s). The flow is left
+as it is; build it without ``-j``.

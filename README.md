@@ -317,7 +317,12 @@ tie) and of the wide-metal spacing rules on each of them.
 ![Drawn bandgap core](doc/bandgap_core.png)
 
 `doc/bandgap_core.png` is written by `layout/plot_layout.py` from the built
-GDS (`make layout-plot`). The core is 307 um by 223 um.
+GDS (`make layout-plot`). The core is 307 um by 223 um. The same target writes
+`doc/bandgap_ota.png` and `doc/bandgap_startup.png`:
+
+![Drawn bandgap OTA](doc/bandgap_ota.png)
+
+![Drawn start-up](doc/bandgap_startup.png)
 
 The sign-off's extraction gives each npn13G2 only its size, so the kit's
 self-heating comes back on, and the dc bench at ff_hot stops on it.
