@@ -258,7 +258,11 @@ at ff_hot and 3.6 V in its operating-point transient (the lowest and highest
 sample figures are of the other 179 runs). The cause is not found (design
 notes, "Third sign-off run with the trimmed core"), and `signoff/pending`
 lists these rows. The run ended SIGNOFF FAIL, because these rows were not yet
-listed as they are now. The whole `.ci/run` took 58 minutes on 8 cores with
+listed as they are now. A second `.ci/run` on a clean clone of commit
+892a74d (the same circuits and benches, with the pending list as it is now)
+lost the same three runs at the same instants, ended SIGNOFF OPEN for
+`signoff/potra.toml` and SIGNOFF PASS for the three drawn cells, and
+exited 0 after 60 minutes. The whole `.ci/run` took 58 minutes on 8 cores with
 nothing else running, about twice the 30 minutes that CI aims at: the dc
 bench's 198 runs, each over a minute of CPU in its operating-point
 transient, are the largest part. All the other rows were met. On a 0.9 V
