@@ -312,12 +312,24 @@ def trim_code(code):
     return int(value)
 
 
-def trim_before(time, clk, we, vout):
-    write = trim_write(time, clk, we)
+def level_before(time, vout, write):
     before = (time >= write - TRIM_BEFORE) & (time < write)
     if np.count_nonzero(before) < MIN_WINDOW_SAMPLES:
         raise MeasureError("too few points before the write")
-    return write, float(vout[before].mean())
+    return float(vout[before].mean())
+
+
+def glitch_after(time, vout, write):
+    """Largest excursion after the write outside the span from the old level to the new."""
+    before = level_before(time, vout, write)
+    final = final_mean(time, vout)
+    after = vout[time >= write]
+    return max(after.max() - max(before, final), min(before, final) - after.min(), 0.0) * 1e3
+
+
+def trim_before(time, clk, we, vout):
+    write = trim_write(time, clk, we)
+    return write, level_before(time, vout, write)
 
 
 def trim_move(time, clk, we, vout):
@@ -337,11 +349,30 @@ def trim_step_fraction(time, clk, we, vout, code):
 
 
 def trim_glitch(time, clk, we, vout):
-    """Largest excursion after the write outside the span from the old level to the new."""
-    write, before = trim_before(time, clk, we, vout)
-    final = final_mean(time, vout)
-    after = vout[time >= write]
-    return max(after.max() - max(before, final), min(before, final) - after.min(), 0.0) * 1e3
+    return glitch_after(time, vout, trim_write(time, clk, we))
+
+
+# Trim write driven straight onto the register outputs
+
+def line_write(time, write):
+    """The write is the first rising edge of the bench's write column."""
+    return rising_edges(time, write, "write")[0]
+
+
+def late_high(time, write, vout):
+    return vout[time >= line_write(time, write)].max()
+
+
+def late_low(time, write, vout):
+    return vout[time >= line_write(time, write)].min()
+
+
+def late_settle(time, write, vout):
+    return settle_time(time, vout, line_write(time, write), TRIM_BAND) * 1e6
+
+
+def late_glitch(time, write, vout):
+    return glitch_after(time, vout, line_write(time, write))
 
 
 def code_read(time, vout, *bits):
@@ -524,6 +555,12 @@ BENCHES = {
         ("glitch_mv", trim_glitch, TRIM_WRITE + ("vout",)),
         ("code_written", trim_code, ("code",)),
         ("code_read", code_read, ("time", "vout", "rdata0", "rdata1", "rdata2", "rdata3", "rdata4")),
+    ),
+    "trim_late": (
+        ("vout_high", late_high, ("time", "write", "vout")),
+        ("vout_low", late_low, ("time", "write", "vout")),
+        ("settle_us", late_settle, ("time", "write", "vout")),
+        ("glitch_mv", late_glitch, ("time", "write", "vout")),
     ),
     "dc": (
         ("vout_low", lowest, ("vout",)),

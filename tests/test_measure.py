@@ -728,6 +728,67 @@ def test_trim_fails_without_second_write(tmp_path):
     assert result.returncode != 0 and "two needed" in result.stderr
 
 
+# Trim write after the handover
+
+LATE_WRITE_US = 10.0
+
+
+def late_table(time, vout):
+    write = pwl(time, [(0, 0), (LATE_WRITE_US, 0), (LATE_WRITE_US + 0.001, 1), (40, 1)])
+    return {"time": time, "write": write, "vout": vout}
+
+
+def late_step(time, start, end, tau_us):
+    after = time > LATE_WRITE_US * US
+    return np.where(after, end + (start - end) * np.exp(-(time - LATE_WRITE_US * US) / (tau_us * US)), start)
+
+
+def test_late_extremes_count_from_write(tmp_path):
+    time = grid(40, 0.002)
+    # A spike before the write is the wake's, not the write's
+    early = pwl(time, [(0, 0), (5.0, 0), (5.01, 0.1), (5.02, 0), (40, 0)])
+    kick = pwl(time, [(0, 0), (11.0, 0), (12.0, 0.05), (14.0, 0), (40, 0)])
+    vout = late_step(time, 1.2, 1.198, 1.0) + early + kick
+    result = figures(tmp_path, "trim_late", late_table(time, vout))
+    assert result["vout_high"] == pytest.approx(1.198 + 0.002 * math.exp(-2.0) + 0.05, abs=1e-5)
+    assert result["vout_low"] == pytest.approx(1.198, abs=1e-5)
+
+
+def test_late_settle_and_glitch(tmp_path):
+    time = grid(40, 0.002)
+    vout = late_step(time, 1.2, 1.168, 2.0)
+    result = figures(tmp_path, "trim_late", late_table(time, vout))
+    # 32 mV decays into the 1 mV band after 2 us times ln 32, counted from the write
+    assert result["settle_us"] == pytest.approx(2.0 * math.log(32), abs=0.01)
+    assert result["glitch_mv"] == pytest.approx(0, abs=1e-4)
+
+
+def test_late_glitch_picks_larger_side(tmp_path):
+    time = grid(40, 0.002)
+    for up, down in [(0.004, -0.003), (0.003, -0.004)]:
+        spikes = pwl(time, [(0, 0), (11, 0), (11.01, up), (11.02, 0), (15, 0), (15.01, down), (15.02, 0), (40, 0)])
+        result = figures(tmp_path, "trim_late", late_table(time, 1.2 + spikes))
+        assert result["glitch_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_late_fails_on_falling_write(tmp_path):
+    time = grid(40, 0.002)
+    table = late_table(time, 1.2 + 0 * time)
+    table["write"] = 1 - table["write"]
+    write_table(tmp_path / "trim_late.txt", table)
+    result = run_cli("trim_late", signoff_dir=tmp_path)
+    assert result.returncode != 0 and "write never rises" in result.stderr
+
+
+def test_late_fails_without_write_column(tmp_path):
+    time = grid(40, 0.002)
+    table = late_table(time, 1.2 + 0 * time)
+    del table["write"]
+    write_table(tmp_path / "trim_late.txt", table)
+    result = run_cli("trim_late", signoff_dir=tmp_path)
+    assert result.returncode != 0 and "missing column write" in result.stderr
+
+
 # Command line
 
 DC_TABLE = {"i-sweep": [0, 5e-3, 10e-3], "vout": [1.21, 1.205, 1.19]}
