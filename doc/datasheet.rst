@@ -168,7 +168,10 @@ microcontroller's own reset is:
 
 At 10 mA a written code reaches VOUT within the trim settling time in the
 table below, because a code change re-arms the reference filter's start
-buffer, which carries VREF to the new tap. At no load a downward code settles
+buffer, which carries VREF to the new tap. A write more than about 35 us
+after EN, once the buffer has handed over, restarts the buffer, and the
+filter then waits about 6 us for the tap to recover before VREF follows, so
+such a write takes the longer settling time of the table. At no load a downward code settles
 only as the divider's 2.8 uA discharges the output capacitor, so a step of
 20 mV takes about 0.7 ms.
 

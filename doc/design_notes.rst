@@ -868,3 +868,44 @@ with "No rule to make target ... 2_1_floorplan.sdc", because make's job
 server passes into the stock flow's own make. ``make flow`` alone, or the
 sequential ``make`` that ``.ci/run`` uses, builds it (48 s). The flow is left
 as it is; build it without ``-j``.
+
+Trim write after the handover
+-----------------------------
+
+A code written after the start buffer had handed over threw VOUT 40 mV to
+95 mV high for a few microseconds at 10 mA, above 1.26 V in 8 of the 12 runs
+of the ``trim_late`` bench on commit 4cb78c1 (codes 15 and 31, written 60 us
+after the enable or from the settled state, three corners), up to 1.294 V at
+ff_hot. The trim bench had written the code 24 us after the enable, while
+the buffer still ran, so it never saw this.
+
+The waveforms at tt (code 15 written 60 us after the enable) show two kicks
+on the tap, which has only the string's 0.65 MOhm and about 1.2 pF. While
+all five bits flip, the selector's rising gates lead its falling ones and
+lift the tap by up to 40 mV (0.645 V peak in a copy with the filter's REARM
+input tied low, so that nothing else moved). REARM then empties the timer,
+OFF falls and the buffer's tail node jumps from 0.91 V to 1.6 V. M7 is
+already off by then, so the tail's jump reaches the tap through the 80 um2
+gate of the input device M2, and the tap rises to 0.70 V and takes about
+1 us (tt) to 1.7 us (ss_cold) per time constant to come back. Meanwhile
+BYP had closed within 30 ns, and the buffer copied the disturbed tap onto
+VREF, which the loop doubled at VOUT. With the buffer off the tail leaks
+down through the input pair, from 1.04 V just after the handover to 0.91 V
+at 60 us and 0.75 V at 1 ms (tt), so the kick grew with the time since the
+handover.
+
+The fix keeps VREF away from the tap while the tap recovers. A node HOLD in
+the reference filter follows OFF up at once through M20 and falls over about
+6 us through the weak M21 once OFF is low, and M19 holds BYP low while HOLD
+is high. At a wake OFF has never been high, so HOLD stays at zero and the
+bypass closes from the start as before, and ENB empties HOLD in shutdown
+(M22). The re-arm one-shot now lasts about 5 us (two 1.35 pF units and a
+0.3u/60u sink) and keeps the timer empty meanwhile, so the bypass stays
+closed for 8 us or more after the hold. In ``signoff sim`` of the
+``trim_late`` bench with the hold, at all three corners, the bypass closed
+6.5 us (ff_hot) to 7.6 us (ss_cold) after the write, the highest output was
+1.2398 V (ff_hot, code 31), the glitch 0.27 mV to 0.63 mV and the settling
+at most 10.5 us (ss_cold, code 31). A first cut that held the bypass with
+REARM itself worked as well, but it would also have held the bypass open at
+a wake whose shifters flip to a register that was still locked from before
+the enable, and delayed that wake by the hold.

@@ -465,4 +465,9 @@ yet, and the rows on them are listed in ``signoff/pending``.
      - The switches are 0.3u/0.45u, about 0.8 fC a side at 3.3 V, and the
        filter lies between the tree and the amplifier
      - ``trim_glitch`` (printed)
-
+   * - 57
+     - A code written after the handover restarts the start buffer, whose
+       input gate lifts the tap to 0.70 V, and VOUT peaked at 1.294 V.
+     - serious
+     - A hold keeps the bypass open about 6 us after a restart
+     - ``trim_late_high``, ``trim_late_low``

@@ -69,6 +69,10 @@ TABLE = (
      "trim_high_step", "trim_high_step", None, "", ".2f"),
     ("Output glitch at a code change", "outside the old-to-new span, 10 mA",
      None, "trim_glitch", "trim_glitch", "mV", ".1f"),
+    ("Trim settling after the handover", "codes 15 and 31 written 60 us after EN or settled, 10 mA",
+     None, "trim_late_settle", "trim_late_settle", "us", ".1f"),
+    ("Output through a write after the handover", "codes 15 and 31, 10 mA",
+     "trim_late_low", None, "trim_late_high", "V", ".3f"),
 )
 
 # Figures of the model bench: parameter, conditions, figure, unit, format, source

@@ -93,16 +93,35 @@ def build():
     sheet.mos("pmos", "M12", 0, 100, "1u", "8u", "BYP", "TIMER", "VIN", "VIN",
               "weak pull-up, low threshold")
     sheet.mos("nmos", "M13", 300, 100, "2u", "1u", "BYP", "TIMER", "VSS", "VSS", "low threshold")
+    sheet.mos("nmos", "M19", 1800, 100, "1u", "0.45u", "BYP", "HOLD", "VSS", "VSS",
+              "keeps the bypass open while HOLD is high")
     sheet.mos("pmos", "M14", 600, 100, "4u", "1u", "OFFB", "TIMER", "VIN", "VIN", "high threshold")
     sheet.mos("nmos", "M15", 900, 100, "1u", "8u", "OFFB", "TIMER", "VSS", "VSS",
               "weak pull-down, high threshold")
     sheet.mos("pmos", "M16", 1200, 100, "1u", "0.45u", "OFF", "OFFB", "VIN", "VIN", "OFF driver")
     sheet.mos("nmos", "M17", 1500, 100, "1u", "0.45u", "OFF", "OFFB", "VSS", "VSS", "OFF driver")
 
+    # Hold after a restart
+    # A buffer that restarts from off lifts the tap by up to 0.1 V through
+    # its input's gate, and the string takes several microseconds to pull it
+    # back. HOLD follows OFF up at once but falls over about 6 us, and keeps
+    # the bypass open meanwhile so that VREF never sees the disturbed tap. At
+    # a wake OFF has never been high, so HOLD stays low.
+    sheet.mos("pmos", "M20", 0, 300, "1u", "0.45u", "HOLD", "OFFB", "VIN", "VIN",
+              "follows OFF up within nanoseconds")
+    sheet.mos("nmos", "M21", 300, 300, "0.3u", "60u", "HOLD", "OFFB", "VSS", "VSS",
+              "weak sink, sets the hold")
+    sheet.mos("nmos", "M22", 600, 300, "1u", "0.45u", "HOLD", "ENB", "VSS", "VSS",
+              "empties the hold in shutdown")
+    for index in range(3):
+        sheet.mim(f"CH{index + 1}", 900 + 300 * index, 300, "30u", "30u", "HOLD", "VSS",
+                  "hold, 1.35 pF a unit")
+
     # Wire loads
     for index, (net, farads) in enumerate([("VREF", "100f"), ("BUF", "20f"), ("TIMER", "10f"),
-                                           ("BYP", "10f"), ("OFF", "10f"), ("TAIL", "10f")]):
-        wire_load(sheet, f"C{index + 1}", 300 * index, 300, net, farads, f"{net} wire")
+                                           ("BYP", "10f"), ("OFF", "10f"), ("TAIL", "10f"),
+                                           ("HOLD", "10f")]):
+        wire_load(sheet, f"C{index + 1}", 300 * index, 500, net, farads, f"{net} wire")
 
     return "\n".join(sheet.lines) + "\n"
 

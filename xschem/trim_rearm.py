@@ -47,12 +47,16 @@ def build():
 
     # One-shot
     # D low charges REARM at once, and a weak sink lets it fall over about
-    # 0.5 us, long enough for the filter to empty its timer completely.
+    # 5 us. The filter's timer stays empty for that long, so its bypass,
+    # which the filter holds open for about 6 us after the start buffer
+    # restarts, then stays closed long enough to carry VREF to the new tap.
     sheet.mos("pmos", "MS", 1900, -1300, "2u", "0.45u", "REARM", "D", "VIN", "VIN",
               "charges REARM within a few ns")
-    sheet.mos("nmos", "MX", 2200, -1300, "0.3u", "40u", "REARM", "VIN", "VSS", "VSS",
+    sheet.mos("nmos", "MX", 2200, -1300, "0.3u", "60u", "REARM", "VIN", "VSS", "VSS",
               "sink, sets the pulse length")
-    sheet.mim("CR", 2500, -1300, "14u", "14u", "REARM", "VSS", "one-shot, 0.3 pF")
+    for index in range(2):
+        sheet.mim(f"CR{index + 1}", 2500 + 300 * index, -1300, "30u", "30u", "REARM", "VSS",
+                  "one-shot, 1.35 pF a unit")
 
     # Wire loads
     wire_load(sheet, "C1", 1600, -600, "D", "10f", "D wire")

@@ -49,7 +49,7 @@ because the kit has no 3.3 V standard cells (see [Trim](#trim)).
 | `bandgap_core` | xschem, generated, drawn | PMOS mirror at 4:1, Q1 (32 units) and Q2 (256 units) on a shared lift resistor, R1, M3 into R2 and Q3 (8 units), string with a 32-segment fine trim string (FS0 to FS31) and a five-level selector tree, bias legs |
 | `bandgap_ota` | xschem, drawn | five-transistor OTA, NMOS inputs, two tail units, slew balance MIM on VP |
 | `bandgap_startup` | xschem, drawn | M5 lifts node X from ENI, M4 kicks VG low down to the bound of a replica diode (M8), M12 on NB and M6 on VBG release the kick |
-| `reference_filter` | xschem, generated | 60 Hz rhigh and MIM low-pass from the tap to VREF, a start buffer that charges it at wake, a timer that hands over, re-armed by REARM |
+| `reference_filter` | xschem, generated | 60 Hz rhigh and MIM low-pass from the tap to VREF, a start buffer that charges it at wake, a timer that hands over, re-armed by REARM, and a hold that keeps the bypass open while a restarted buffer disturbs the tap |
 | `trim_shifter` | xschem, generated | five cross-coupled level shifters from the register's VOUT levels to VIN, preset to code 16 by ENB with the inputs cut off by ENI, holding with both inputs low |
 | `trim_rearm` | xschem, generated | sees a register output that disagrees with its shifter and fires a one-shot (REARM) that re-arms the filter's bypass |
 | `error_amp` | xschem | PMOS-input folded cascode, gain resistor to a pass replica, soft-start input with a delayed release |
@@ -115,7 +115,10 @@ code 16 whatever the register holds. With both inputs of a bit low, as when
 the core domain is off, a shifter holds its state. When a written code flips
 a shifter, `trim_rearm` empties the filter's timer, and the start buffer
 carries VREF to the new tap within microseconds instead of the filter's
-milliseconds.
+milliseconds. A buffer that restarts after its handover lifts the tap by up
+to 0.1 V through its input's gate, so the filter keeps its bypass open for
+about 6 us after such a restart, until the string has pulled the tap back,
+and only then joins VREF to the buffer.
 
 The register (`rtl/trim_register.sv`) belongs to the core domain that POTRA
 supplies and is powered from VOUT:
@@ -135,8 +138,9 @@ the code until the next reset. After its own reset a microcontroller writes
 8'hA5 and then the die's code, and reads rdata back to check that bit 7 is
 set and that the code is the one written.
 
-A written code reaches VOUT within the `trim_settle` time of the results
-table at 10 mA. At no load a downward code settles only as the divider's
+At 10 mA a written code reaches VOUT within the `trim_settle` time of the
+results table while the start buffer still runs after a wake, and within the
+`trim_late_settle` time once it has handed over. At no load a downward code settles only as the divider's
 2.8 uA discharges the output capacitor, so 20 mV takes about 0.7 ms
 (100 nF times 20 mV over 2.8 uA). The code for a die is found at
 test at 27 C and 3.3 V: it moves the centre of VOUT's span over 0 to 10 mA at
