@@ -156,10 +156,11 @@ VOUT, on your bus:
      - To TRIM0 to TRIM4 and TRIMN0 to TRIMN4.
 
 After reset the code is 16, unlocked and disarmed. Write the key 8'hA5 to arm
-the register, then write the code in wdata[4:0]. That write loads the code and
-locks the register, and no later write changes it until the next reset. Any
-other value written while armed disarms it. A write sequence after the
-microcontroller's own reset is:
+the register, then write the code in wdata[4:0]. While armed, the next write
+loads wdata[4:0] and locks the register, whatever its upper bits, so a
+repeated key locks code 5 until the next reset. No later write changes the
+code until the next reset. A write sequence after the microcontroller's own
+reset is:
 
 1. Write 8'hA5.
 2. Write the die's code.

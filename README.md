@@ -132,9 +132,10 @@ supplies and is powered from VOUT:
 | code[4:0], code_n[4:0] | out | to TRIM and TRIMN |
 
 After reset the code is 16, unlocked and disarmed. A write of the key 8'hA5
-arms the register, and the next write loads wdata[4:0] into the code and
-locks it. Any other write while armed disarms. Once locked, no write changes
-the code until the next reset. After its own reset a microcontroller writes
+arms the register, and a write of any other value leaves it disarmed. While
+armed, the next write loads wdata[4:0] and locks the register, whatever its
+upper bits, so a repeated key locks code 5 until the next reset. Once
+locked, no write changes the code until the next reset. After its own reset a microcontroller writes
 8'hA5 and then the die's code, and reads rdata back to check that bit 7 is
 set and that the code is the one written.
 
