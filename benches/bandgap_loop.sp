@@ -24,13 +24,13 @@ iprobe 0 vgo dc 0 ac 0
 set wr_vecnames
 set wr_singlescale
 
-* Find the operating point by a transient from zero, because the bandgap also
-* has a zero-current solution. Steps of at most 20 ns, as in the dc bench,
-* where 50 ns stopped some samples at ff_hot on "timestep too small".
-optran 0 0 0 20n 100u 20u
+* Find the operating point by Newton's method with gmin and source
+* stepping, and never by a transient, because the small-signal loop at a
+* transient's end state read 71 deg where the converged point gives about
+* 47 deg (design notes, "Bandgap loop at the transient's end state").
+optran 1 1 1 0 0 0
 
-* Give every node a 1 Tohm shunt, because an npn13G2's inner node can float
-* in the operating-point transient and stop it on a singular matrix.
+* Give every node a 1 Tohm shunt against floating inner nodes
 option rshunt=1e12
 
 ac dec 20 10 100meg

@@ -22,19 +22,25 @@ set wr_singlescale
 * none of the same 30.
 optran 0 0 0 20n 100u 20u
 
-* Give every node a 1 Tohm shunt, because an npn13G2's inner node floats
-* while the supply ramps from zero: with 10 Tohm the transient stopped in 10
-* of 26 runs at ff_hot and 85 C. In a dc point the shunts on the reference
-* filter's nodes draw current through its 39 Mohm and hold VREF up to
-* 3.9 mV below the tap (ss_cold), so the output reads up to about 8 mV low
-* (design notes, "Node shunts and the reference filter").
+* Give every node a 1 Tohm shunt in the transient, because an npn13G2's
+* inner node floats while the supply ramps from zero: with weaker shunts the
+* transient stopped in 4 of 18 runs over the corners' supplies and
+* temperatures.
 option rshunt=1e12
 
 * Sweep the load down from 12.5 mA and keep 10 mA to 0 mA, because the first
-* point of a sweep that follows the operating-point transient still carries
-* part of the transient's state (design notes, "Starting guesses in place of
-* the operating-point transient").
+* point of a sweep is the transient's state (design notes, "Starting guesses
+* in place of the operating-point transient"). The sweep stops after that
+* point and goes on with shunts a thousand times weaker, because in a dc
+* point the 1 Tohm shunts on the reference filter's nodes draw current
+* through its 39 Mohm and hold VREF up to 3.9 mV below the tap, where 1000
+* Tohm hold it within 2 uV (design notes, "Node shunts and the reference
+* filter").
+stop after 1
 dc iload 12.5m 0 -2.5m
+option rshunt=1e15
+resume
+delete all
 let swept = v(vout)
 setplot new
 compose iload values 10m 7.5m 5m 2.5m 0

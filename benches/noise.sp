@@ -12,14 +12,14 @@ rload vout 0 120
 set wr_vecnames
 set wr_singlescale
 
-* Find the operating point by a transient from zero, because the bandgap also
-* has a zero-current solution. Steps of at most 20 ns, as in the dc bench,
-* where 50 ns stopped some samples at ff_hot on "timestep too small".
-optran 0 0 0 20n 100u 20u
+* Find the operating point by Newton's method with gmin and source
+* stepping, and never by a transient, because the small-signal circuit at a
+* transient's end state misreads the bandgap (design notes, "Bandgap loop at
+* the transient's end state").
+optran 1 1 1 0 0 0
 
-* Give every node a 1 Tohm shunt, because an npn13G2's inner emitter node can
-* float in the operating-point transient and stop it on a singular matrix.
-* Its noise current is about 0.1 fA per root hertz, far below any device's.
+* Give every node a 1 Tohm shunt against floating inner nodes. Its noise
+* current is about 0.1 fA per root hertz, far below any device's.
 option rshunt=1e12
 
 alter vsup acmag=1

@@ -16,6 +16,10 @@ BENCHES = os.path.join(ROOT, "benches")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 # ngspice reports a failed analysis or measure on a line of its own.
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|aborted|interrupted", re.IGNORECASE)
+# A deck's own breakpoint (stop after N) is announced, and its analysis then
+# reports the interruption on the next such line.
+BREAKPOINT = re.compile(r"condition met: stop\b")
+PLANNED_STOP = re.compile(r"^\s*\w+ simulation interrupted\s*$")
 
 
 class SimulationError(Exception):
@@ -36,6 +40,20 @@ def compose(deck_path, header, netlist, parameters):
     return "\n".join(lines) + "\n"
 
 
+def log_errors(lines):
+    """Error lines of an ngspice log, less the interruption that follows each breakpoint."""
+    errors = []
+    breakpoint_met = False
+    for line in lines:
+        if BREAKPOINT.search(line):
+            breakpoint_met = True
+        elif breakpoint_met and PLANNED_STOP.match(line):
+            breakpoint_met = False
+        elif ERROR_LINE.search(line):
+            errors.append(line.strip())
+    return errors
+
+
 def simulate(bench, directory, header, netlist, parameters=None, benches=BENCHES):
     """Run one deck from the benches in the run folder, with one thread."""
     deck = os.path.join(directory, f"{bench}.sp")
@@ -48,7 +66,7 @@ def simulate(bench, directory, header, netlist, parameters=None, benches=BENCHES
         result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
                                 stderr=subprocess.STDOUT, env=environment)
     with open(log) as handle:
-        errors = [line.strip() for line in handle if ERROR_LINE.search(line)]
+        errors = log_errors(handle)
     if result.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit {result.returncode}"
         raise SimulationError(f"{bench}: {reason} (see {log})")

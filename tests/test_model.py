@@ -270,6 +270,39 @@ def test_simulation_error_fails(tmp_path):
                              str(tmp_path / "cells.spice"), benches=str(benches))
 
 
+def test_planned_breakpoint_is_no_error():
+    print("log of a sweep stopped by the deck's breakpoint and resumed")
+    log = ["Note: Transient op started", "1 : condition met: stop  after 1", "",
+           "dc simulation interrupted", "No. of Data Rows : 6"]
+    assert model_bench.log_errors(log) == []
+
+
+@pytest.mark.parametrize("log", [
+    ["dc simulation interrupted"],
+    ["1 : condition met: stop  after 1", "Simulation interrupted due to error!"],
+    ["1 : condition met: stop  after 1", "dc simulation interrupted", "dc simulation interrupted"],
+])
+def test_interruption_without_breakpoint_fails(log):
+    print(f"log {log}")
+    assert model_bench.log_errors(log)
+
+
+def test_resumed_sweep_runs(tmp_path):
+    print("ngspice sweep stopped after its first point and resumed")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "resumed.sp").write_text(
+        "Resumed sweep\nv1 a 0 dc 0\nr1 a b 1k\nr2 b 0 1k\n.control\nstop after 1\n"
+        "dc v1 0 1 0.5\nresume\ndelete all\nprint v(b) > b.txt\n.endc\n.end\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    model_bench.simulate("resumed", str(tmp_path), str(tmp_path / "header.spice"),
+                         str(tmp_path / "cells.spice"), benches=str(benches))
+    values = [float(line.split()[-1]) for line in (tmp_path / "b.txt").read_text().splitlines()
+              if line[:1].isdigit()]
+    assert values == pytest.approx([0.0, 0.25, 0.5])
+
+
 # Records
 
 def test_mismatch_statistics_and_distribution(tmp_path):
