@@ -33,19 +33,21 @@ set noaskquit
 * samples at ff_hot on "timestep too small".
 optran 0 0 0 20n 100u 20u
 
-* Give every node a 1 Tohm shunt, because an npn13G2's inner node floats
-* while the supply ramps from zero: with 10 Tohm the transient stopped in 10
-* of 26 runs at ff_hot and 85 C. In a dc point the shunts on the reference
-* filter's nodes draw current through its 39 Mohm and hold VREF up to
-* 3.9 mV below the tap (ss_cold), so the output reads up to about 8 mV low
-* (design notes, "Node shunts and the reference filter").
+* Give every node a 1 Tohm shunt in the transient, because an npn13G2's
+* inner node floats while the supply ramps from zero.
 option rshunt=1e12
 
 * VREF and its noise at the corner's temperature. Each sweep leads with
-* 1 mA more load and keeps its second point, because the first point after
-* the operating-point transient still carries the transient's state, where
-* VREF is still on the filter's charge.
+* 1 mA more load and keeps its second point, because the first point is the
+* transient's state. The sweep stops after that point and goes on with shunts
+* a thousand times weaker, because the 1 Tohm shunts on the reference
+* filter's nodes hold VREF up to 3.9 mV below the tap in a dc point, as in
+* the dc bench.
+stop after 1
 dc ilead 1m 0 -1m
+option rshunt=1e15
+resume
+delete all
 let vref = v(vref)[1]
 print vref > vref.txt
 
@@ -83,23 +85,43 @@ let fs29 = v(xbg.xopen.xcore.fs29)[1]
 let fs30 = v(xbg.xopen.xcore.fs30)[1]
 let fs31 = v(xbg.xopen.xcore.fs31)[1]
 print fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15 fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30 fs31 > fine.txt
+* Noise at a point that Newton's method converges, as in the noise bench
+optran 1 1 1 0 0 0
+option rshunt=1e12
 alter vsup acmag=1
 noise v(vref) vsup dec 20 10 100k
 setplot noise1
 let vref_noise = onoise_spectrum
 wrdata vref_noise.txt vref_noise
 
-* VREF at both ends of the temperature range and at room
+* VREF at both ends of the temperature range and at room, each from its own
+* operating-point transient
+optran 0 0 0 20n 100u 20u
 option temp=-40
+option rshunt=1e12
+stop after 1
 dc ilead 1m 0 -1m
+option rshunt=1e15
+resume
+delete all
 let vref = v(vref)[1]
 print vref > vref_cold.txt
 option temp=27
+option rshunt=1e12
+stop after 1
 dc ilead 1m 0 -1m
+option rshunt=1e15
+resume
+delete all
 let vref = v(vref)[1]
 print vref > vref_room.txt
 option temp=85
+option rshunt=1e12
+stop after 1
 dc ilead 1m 0 -1m
+option rshunt=1e15
+resume
+delete all
 let vref = v(vref)[1]
 print vref > vref_hot.txt
 .endc

@@ -5,8 +5,23 @@ POTRA output noise at 10 mA
 
 ven ensrc 0 dc {vdd}
 ren ensrc en 1k
-xdut vin 0 en vout potra
+xdut vin 0 en vout trim0 trim1 trim2 trim3 trim4 trimn0 trimn1 trimn2 trimn3 trimn4 potra_trim
 rload vout 0 120
+
+* Register outputs at code 16 from the core domain's 1.2 V through 1 kohm.
+* With both inputs of a bit low a shifter holds either state, and Newton's
+* method then settles it half-way, with every selector switch on.
+vcore core 0 dc 1.2
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
+rtrim3 0 trim3 1k
+rtrim4 core trim4 1k
+rtrimn0 core trimn0 1k
+rtrimn1 core trimn1 1k
+rtrimn2 core trimn2 1k
+rtrimn3 core trimn3 1k
+rtrimn4 0 trimn4 1k
 
 .control
 set wr_vecnames

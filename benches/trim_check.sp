@@ -45,9 +45,14 @@ alter vsup dc=3.3
 * Reach 5 mA by the search's load steps down from 12.5 mA, from the same
 * operating-point transient (see the search's deck)
 optran 0 0 0 20n 100u 20u
-* A 1 Tohm shunt on every node, as in the dc bench
+* A 1 Tohm shunt on every node in the transient, and a thousand times
+* weaker ones after the lead point, as in the dc bench
 option rshunt=1e12
+stop after 1
 dc iload 12.5m 5m -2.5m
+option rshunt=1e15
+resume
+delete all
 let vout = v(vout)[3]
 let corner_vdd = v(corner)[3]
 let fs0 = v(xdut.xcore.xbg.xopen.xcore.fs0)[3]
@@ -91,7 +96,12 @@ print fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15 fs16
 alter vsup dc=$&corner_vdd
 alter ven dc=$&corner_vdd
 option temp=-40
+option rshunt=1e12
+stop after 1
 dc iload 12.5m 0 -2.5m
+option rshunt=1e15
+resume
+delete all
 let swept = v(vout)
 setplot new
 compose iload values 10m 7.5m 5m 2.5m 0
@@ -99,7 +109,12 @@ let vout = dc2.swept[1,5]
 setscale iload
 wrdata trim_sweep_m40.txt vout
 option temp=27
+option rshunt=1e12
+stop after 1
 dc iload 12.5m 0 -2.5m
+option rshunt=1e15
+resume
+delete all
 let swept = v(vout)
 setplot new
 compose iload values 10m 7.5m 5m 2.5m 0
@@ -107,7 +122,12 @@ let vout = dc3.swept[1,5]
 setscale iload
 wrdata trim_sweep_27.txt vout
 option temp=85
+option rshunt=1e12
+stop after 1
 dc iload 12.5m 0 -2.5m
+option rshunt=1e15
+resume
+delete all
 let swept = v(vout)
 setplot new
 compose iload values 10m 7.5m 5m 2.5m 0

@@ -50,9 +50,14 @@ alter vsup dc=3.3
 * 100 us, as in the dc bench: with 50 ns steps over 30 us, 9 of 90 samples
 * of the trim record stopped with "timestep too small" in this transient.
 optran 0 0 0 20n 100u 20u
-* A 1 Tohm shunt on every node, as in the dc bench
+* A 1 Tohm shunt on every node in the transient, and a thousand times
+* weaker ones after the lead point, as in the dc bench
 option rshunt=1e12
+stop after 1
 dc iload 12.5m 0 -2.5m
+option rshunt=1e15
+resume
+delete all
 
 * Output at 0, 2.5, 5, 7.5 and 10 mA (points 5 to 1), and the divider tap and
 * every fine-string node at 5 mA (point 3)
