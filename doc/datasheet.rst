@@ -123,7 +123,7 @@ Trim
 ----
 
 A five-bit code moves VREF by 1.04 mV a step and VOUT by 2.08 mV, and code 16
-gives 1.200 V at 5 mA, 3.3 V and 27 C at the typical corner. Every start
+gives 1.205 V at 5 mA, 3.3 V and 27 C at the typical corner. Every start
 begins at code 16. The code for your die is found once at test: at 27 C
 and 3.3 V and code 16, measure VOUT at no load and at 10 mA, and take the code
 whose step count brings the middle of the two nearest 1.200 V. The output

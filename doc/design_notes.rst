@@ -909,3 +909,62 @@ at most 10.5 us (ss_cold, code 31). A first cut that held the bypass with
 REARM itself worked as well, but it would also have held the bypass open at
 a wake whose shifters flip to a register that was still locked from before
 the enable, and delayed that wake by the hold.
+
+Node shunts in the dc points
+----------------------------
+
+The model met the dc bench within 0.9 mV because both read the output with
+the same bias: in their dc points the 1 Tohm node shunts held VREF up to
+3.9 mV below the tap (earlier note, "Node shunts and the reference
+filter"). With the dc bench's points free of the bias (commit dab6413), the
+whole circuit gave 1.1998 V at tt, 1.1973 V at ss_cold and 1.2059 V at
+ff_hot at 10 mA, and the model, which still took VREF with the bias, missed
+it by 4.69 mV, 7.47 mV and 2.80 mV, over the 5 mV of the specification at
+ss_cold (``signoff sim`` of the model bench at the three corners).
+
+The shunts cannot simply be weakened, because the operating-point transient
+needs them: a copy of the dc bench with 1000 Tohm shunts from the start
+stopped with "timestep too small" in 4 of its 18 runs over the corners'
+supplies and temperatures (tt at 85 C, ff_hot at 3.6 V and 27 C or 85 C).
+ngspice applies a changed ``rshunt`` at once, though, and a dc sweep can be
+stopped after a point and resumed. Every dc sweep that follows an
+operating-point transient (the dc bench, the model's bandgap bench, the trim
+search and its check) now stops after its lead point, which carries the
+transient's state, and resumes with 1000 Tohm shunts, so its other points
+are Newton solutions without the bias. At ss_cold and 10 mA that point lay
+within 0.11 mV at the output of a sweep that followed a second transient
+with 1000 Tohm shunts (1.19725 V against 1.19714 V), which is the
+tolerance of Newton's method at a reltol of 1e-4. With the model's VREF
+taken the same way the model met the circuit within 0.72 mV (ss_cold) to
+0.95 mV (tt), and the trim search's verifying run met its prediction within
+0.09 mV in its nominal run at each corner. Code 16 now
+gives 1.2053 V at 5 mA, 3.3 V and 27 C at tt, where the biased search had
+read 1.200 V, so the trim search chooses codes 10 and 11 at the three
+corners in place of 16.
+
+Bandgap loop at the transient's end state
+-----------------------------------------
+
+The bandgap loop bench took its AC operating point from the
+operating-point transient, whose end state ngspice keeps as the operating
+point. At that state the loop read 70.9 deg at tt. At the point that
+Newton's method with gmin stepping converges it reads 46.4 deg at tt, 47.2 deg at ss_cold and
+47.1 deg at ff_hot (unity gain at 211 kHz to 322 kHz), and 50.2 deg to
+51.1 deg with the core's schematic in place of its extraction (the OTA's own
+configuration). The output noise moved the same way, from 62 uVrms to
+49.9 uVrms at tt. In copies of the loop and PSRR benches run from converged
+points (with the shifters half-way, see below) the regulation loop's margin
+and the PSRR at tt and ss_cold moved by under 1 deg and 0.2 dB. The cause
+inside ngspice was not found.
+The bandgap loop and noise benches now find a converged operating point
+and no longer fall back on a transient. The bandgap loop's 46.4 deg leaves
+1.4 deg to the limit, and no circuit change was made for it here.
+
+The first converged noise runs at tt and ss_cold settled every trim level
+shifter half-way (SEL and SELN both at 2.9 V at tt), because with both
+inputs of a bit low a shifter holds either state, and gmin stepping found
+the balanced one, as it had in the dc bench (earlier note, "Starting
+guesses in place of the operating-point transient"). ``.nodeset`` values
+on the latch nodes did not hold through the gmin stepping. The noise bench
+now drives the register's outputs at code 16 from 1.2 V through 1 kohm, so
+each shifter has one state.

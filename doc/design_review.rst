@@ -471,3 +471,10 @@ yet, and the rows on them are listed in ``signoff/pending``.
      - serious
      - A hold keeps the bypass open about 6 us after a restart
      - ``trim_late_high``, ``trim_late_low``
+   * - 58
+     - The model and the dc bench shared the node shunts' bias, and the
+       bandgap loop read 71 deg at a transient's end state against 46 deg
+       converged.
+     - moderate
+     - Dc points without the bias, converged small-signal points
+     - ``model_agreement``, ``bandgap_phase_margin``

@@ -38,8 +38,8 @@ BREAKER_TAP = 15
 # rhigh of 1u width is 160 ohm plus 1478 ohm per um at tt, ends included. The
 # 32 segments make 1.5 units, so one code is about 1 mV at VREF. The two trim
 # pieces make up the other half unit and put FS16 at 27.237 units from VSS,
-# which gives 1.200 V at 5 mA, 3.3 V and 27 C once leakage has settled VREF.
-# RTB is at the kit's shortest rhigh.
+# which gives 1.205 V at 5 mA, 3.3 V and 27 C at tt. RTB is at the kit's
+# shortest rhigh.
 FINE_FIRST, FINE_LAST = 27, 28
 FINE_SEGMENTS, FINE_L = 32, "2.1u"
 TRIM_LOW_L, TRIM_HIGH_L = "22.84u", "0.5u"

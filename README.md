@@ -104,9 +104,9 @@ code that every start presets.
 The string's tap is replaced by a fine string of 32 equal segments, 1.5
 string units in all, whose nodes FS0 to FS31 a binary tree of sg13_hv
 switches selects onto the reference filter. One code moves VREF by 1.04 mV and
-VOUT by 2.08 mV, and code 16 gives 1.200 V at 5 mA, 3.3 V and 27 C at tt once
-VREF has settled. The tree feeds only the filter and the error amplifier's
-gate, so it carries no DC current.
+VOUT by 2.08 mV, and code 16 gives 1.205 V at 5 mA, 3.3 V and 27 C at tt.
+The tree feeds only the filter and the error amplifier's gate, so it carries
+no DC current.
 
 The register's outputs reach the tree through `trim_shifter`. While EN is
 low, and on a supply ramp until the supply monitor releases, ENB presets the
@@ -184,10 +184,14 @@ from their schematics (the sign-off calls such a figure "met on the
 schematic" because not every block is drawn). The typical corner is tt at
 3.3 V and 27 C. The worst column is the worst of tt, ss_cold (2.7 V, -40 C)
 and ff_hot (3.6 V, 85 C) over the row's conditions. A mismatch row gives the
-mean less or plus three sigma of 30 samples unless it says otherwise. The dc
-rows carry the bias of the benches' node shunts, which hold VREF up to
-3.9 mV below the tap in a dc point and so read the output up to about 8 mV
-low (design notes, "Node shunts and the reference filter").
+mean less or plus three sigma of 30 samples unless it says otherwise. Every
+dc point that follows an operating-point transient is read with the node
+shunts a thousand times weaker than in the transient, because the 1 Tohm
+shunts would hold VREF up to 3.9 mV below the tap (design notes, "Node
+shunts in the dc points"). The bandgap loop's margin and the output noise
+come from an operating point that Newton's method converges, because at the
+transient's end state both read wrong (design notes, "Bandgap loop at the
+transient's end state").
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
