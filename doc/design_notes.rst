@@ -968,3 +968,14 @@ guesses in place of the operating-point transient"). ``.nodeset`` values
 on the latch nodes did not hold through the gmin stepping. The noise bench
 now drives the register's outputs at code 16 from 1.2 V through 1 kohm, so
 each shifter has one state.
+
+Braced differences in a B-source
+--------------------------------
+
+The first cut of the ``trim_late`` bench drove TRIMN4 with
+``v(vout) * {1 - bit4} * v(nwrite)``, and before the write its output sat
+12 mV low at tt with REARM held high. ngspice pastes a braced expression
+into a B-source's expression without parentheses, so the line read
+``v(vout) * 1 - bit4 * v(nwrite)`` and held TRIMN4 at VOUT beside TRIM4,
+which set both of bit 4's latch outputs high. The bench writes
+``(1 - {bit4})`` now.

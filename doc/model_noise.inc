@@ -1,4 +1,4 @@
-.. Written by potra/model_noise.py (the .ci/run sign-off run of commit 4a9160d).
+.. Written by potra/model_noise.py (make model-noise on commit 99dde57 with local changes).
 
 .. list-table::
    :header-rows: 1
@@ -10,20 +10,20 @@
      - Model total (uVrms)
      - Circuit (uVrms)
    * - tt
-     - 43
+     - 32
      - 26
      - 27
-     - 57
-     - 62
+     - 49
+     - 50
    * - ss_cold
-     - 36
+     - 25
      - 23
      - 29
-     - 52
-     - 51
+     - 45
+     - 46
    * - ff_hot
-     - 53
+     - 39
      - 29
      - 24
-     - 65
-     - 71
+     - 54
+     - 55
