@@ -28,23 +28,23 @@ optran 0 0 0 20n 100u 20u
 * temperatures.
 option rshunt=1e12
 
-* Sweep the load down from 12.5 mA and keep 10 mA to 0 mA, because the first
+* Sweep the load down from 15 mA and keep 10 mA to 0 mA, because the first
 * point of a sweep is the transient's state (design notes, "Starting guesses
-* in place of the operating-point transient"). The sweep stops after that
-* point and goes on with shunts a thousand times weaker, because in a dc
-* point the 1 Tohm shunts on the reference filter's nodes draw current
-* through its 39 Mohm and hold VREF up to 3.9 mV below the tap, where 1000
-* Tohm hold it within 2 uV (design notes, "Node shunts and the reference
-* filter").
-stop after 1
-dc iload 12.5m 0 -2.5m
+* in place of the operating-point transient"). The sweep stops after the
+* second point, which Newton's method reaches from that state, and goes on
+* with shunts a thousand times weaker, because in a dc point the 1 Tohm
+* shunts on the reference filter's nodes draw current through its 39 Mohm
+* and hold VREF up to 3.9 mV below the tap (design notes, "Node shunts in
+* the dc points").
+stop after 2
+dc iload 15m 0 -2.5m
 option rshunt=1e15
 resume
 delete all
 let swept = v(vout)
 setplot new
 compose iload values 10m 7.5m 5m 2.5m 0
-let vout = dc1.swept[1,5]
+let vout = dc1.swept[2,6]
 setscale iload
 wrdata dc.txt vout
 .endc

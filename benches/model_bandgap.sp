@@ -19,7 +19,7 @@ xbuf vin 0 eni enb vea gate ib2 gate_buffer
 xpass vin 0 eni gate vout vfb pass_stage
 rload vout 0 120
 
-* Lead load, 1 mA for the first point of each sweep only
+* Lead load, 2 mA and 1 mA for the first two points of each sweep only
 ilead vout 0 dc 0
 
 .control
@@ -38,52 +38,52 @@ optran 0 0 0 20n 100u 20u
 option rshunt=1e12
 
 * VREF and its noise at the corner's temperature. Each sweep leads with
-* 1 mA more load and keeps its second point, because the first point is the
-* transient's state. The sweep stops after that point and goes on with shunts
-* a thousand times weaker, because the 1 Tohm shunts on the reference
+* 2 mA and 1 mA more load and keeps its third point, because the first point
+* is the transient's state. The sweep stops after the second and goes on with
+* shunts a thousand times weaker, because the 1 Tohm shunts on the reference
 * filter's nodes hold VREF up to 3.9 mV below the tap in a dc point, as in
 * the dc bench.
-stop after 1
-dc ilead 1m 0 -1m
+stop after 2
+dc ilead 2m 0 -1m
 option rshunt=1e15
 resume
 delete all
-let vref = v(vref)[1]
+let vref = v(vref)[2]
 print vref > vref.txt
 
 * Fine-string nodes, VREF at every trim code
-let fs0 = v(xbg.xopen.xcore.fs0)[1]
-let fs1 = v(xbg.xopen.xcore.fs1)[1]
-let fs2 = v(xbg.xopen.xcore.fs2)[1]
-let fs3 = v(xbg.xopen.xcore.fs3)[1]
-let fs4 = v(xbg.xopen.xcore.fs4)[1]
-let fs5 = v(xbg.xopen.xcore.fs5)[1]
-let fs6 = v(xbg.xopen.xcore.fs6)[1]
-let fs7 = v(xbg.xopen.xcore.fs7)[1]
-let fs8 = v(xbg.xopen.xcore.fs8)[1]
-let fs9 = v(xbg.xopen.xcore.fs9)[1]
-let fs10 = v(xbg.xopen.xcore.fs10)[1]
-let fs11 = v(xbg.xopen.xcore.fs11)[1]
-let fs12 = v(xbg.xopen.xcore.fs12)[1]
-let fs13 = v(xbg.xopen.xcore.fs13)[1]
-let fs14 = v(xbg.xopen.xcore.fs14)[1]
-let fs15 = v(xbg.xopen.xcore.fs15)[1]
-let fs16 = v(xbg.xopen.xcore.fs16)[1]
-let fs17 = v(xbg.xopen.xcore.fs17)[1]
-let fs18 = v(xbg.xopen.xcore.fs18)[1]
-let fs19 = v(xbg.xopen.xcore.fs19)[1]
-let fs20 = v(xbg.xopen.xcore.fs20)[1]
-let fs21 = v(xbg.xopen.xcore.fs21)[1]
-let fs22 = v(xbg.xopen.xcore.fs22)[1]
-let fs23 = v(xbg.xopen.xcore.fs23)[1]
-let fs24 = v(xbg.xopen.xcore.fs24)[1]
-let fs25 = v(xbg.xopen.xcore.fs25)[1]
-let fs26 = v(xbg.xopen.xcore.fs26)[1]
-let fs27 = v(xbg.xopen.xcore.fs27)[1]
-let fs28 = v(xbg.xopen.xcore.fs28)[1]
-let fs29 = v(xbg.xopen.xcore.fs29)[1]
-let fs30 = v(xbg.xopen.xcore.fs30)[1]
-let fs31 = v(xbg.xopen.xcore.fs31)[1]
+let fs0 = v(xbg.xopen.xcore.fs0)[2]
+let fs1 = v(xbg.xopen.xcore.fs1)[2]
+let fs2 = v(xbg.xopen.xcore.fs2)[2]
+let fs3 = v(xbg.xopen.xcore.fs3)[2]
+let fs4 = v(xbg.xopen.xcore.fs4)[2]
+let fs5 = v(xbg.xopen.xcore.fs5)[2]
+let fs6 = v(xbg.xopen.xcore.fs6)[2]
+let fs7 = v(xbg.xopen.xcore.fs7)[2]
+let fs8 = v(xbg.xopen.xcore.fs8)[2]
+let fs9 = v(xbg.xopen.xcore.fs9)[2]
+let fs10 = v(xbg.xopen.xcore.fs10)[2]
+let fs11 = v(xbg.xopen.xcore.fs11)[2]
+let fs12 = v(xbg.xopen.xcore.fs12)[2]
+let fs13 = v(xbg.xopen.xcore.fs13)[2]
+let fs14 = v(xbg.xopen.xcore.fs14)[2]
+let fs15 = v(xbg.xopen.xcore.fs15)[2]
+let fs16 = v(xbg.xopen.xcore.fs16)[2]
+let fs17 = v(xbg.xopen.xcore.fs17)[2]
+let fs18 = v(xbg.xopen.xcore.fs18)[2]
+let fs19 = v(xbg.xopen.xcore.fs19)[2]
+let fs20 = v(xbg.xopen.xcore.fs20)[2]
+let fs21 = v(xbg.xopen.xcore.fs21)[2]
+let fs22 = v(xbg.xopen.xcore.fs22)[2]
+let fs23 = v(xbg.xopen.xcore.fs23)[2]
+let fs24 = v(xbg.xopen.xcore.fs24)[2]
+let fs25 = v(xbg.xopen.xcore.fs25)[2]
+let fs26 = v(xbg.xopen.xcore.fs26)[2]
+let fs27 = v(xbg.xopen.xcore.fs27)[2]
+let fs28 = v(xbg.xopen.xcore.fs28)[2]
+let fs29 = v(xbg.xopen.xcore.fs29)[2]
+let fs30 = v(xbg.xopen.xcore.fs30)[2]
+let fs31 = v(xbg.xopen.xcore.fs31)[2]
 print fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14 fs15 fs16 fs17 fs18 fs19 fs20 fs21 fs22 fs23 fs24 fs25 fs26 fs27 fs28 fs29 fs30 fs31 > fine.txt
 * Noise at a point that Newton's method converges, as in the noise bench
 optran 1 1 1 0 0 0
@@ -99,30 +99,30 @@ wrdata vref_noise.txt vref_noise
 optran 0 0 0 20n 100u 20u
 option temp=-40
 option rshunt=1e12
-stop after 1
-dc ilead 1m 0 -1m
+stop after 2
+dc ilead 2m 0 -1m
 option rshunt=1e15
 resume
 delete all
-let vref = v(vref)[1]
+let vref = v(vref)[2]
 print vref > vref_cold.txt
 option temp=27
 option rshunt=1e12
-stop after 1
-dc ilead 1m 0 -1m
+stop after 2
+dc ilead 2m 0 -1m
 option rshunt=1e15
 resume
 delete all
-let vref = v(vref)[1]
+let vref = v(vref)[2]
 print vref > vref_room.txt
 option temp=85
 option rshunt=1e12
-stop after 1
-dc ilead 1m 0 -1m
+stop after 2
+dc ilead 2m 0 -1m
 option rshunt=1e15
 resume
 delete all
-let vref = v(vref)[1]
+let vref = v(vref)[2]
 print vref > vref_hot.txt
 .endc
 .end

@@ -929,9 +929,15 @@ supplies and temperatures (tt at 85 C, ff_hot at 3.6 V and 27 C or 85 C).
 ngspice applies a changed ``rshunt`` at once, though, and a dc sweep can be
 stopped after a point and resumed. Every dc sweep that follows an
 operating-point transient (the dc bench, the model's bandgap bench, the trim
-search and its check) now stops after its lead point, which carries the
-transient's state, and resumes with 1000 Tohm shunts, so its other points
-are Newton solutions without the bias. At ss_cold and 10 mA that point lay
+search and its check) now leads with two points that it drops, the first
+the transient's state and the second a Newton solution with the 1 Tohm
+shunts, and then resumes with 1000 Tohm shunts, so its other points are
+Newton solutions without the bias. A first cut resumed right after the
+transient's state, and in the ``.ci/run`` of commit 99dde57 Newton's method
+failed from that state in trim sample 8 at tt (27 C sweep), and the
+transient that ngspice then fell back on, with the weak shunts, stopped.
+With the second lead point that sample ran through (``signoff sim`` of the
+trim search with 10 samples at tt). At ss_cold and 10 mA that point lay
 within 0.11 mV at the output of a sweep that followed a second transient
 with 1000 Tohm shunts (1.19725 V against 1.19714 V), which is the
 tolerance of Newton's method at a reltol of 1e-4. With the model's VREF
