@@ -82,7 +82,7 @@ layout-plot: $(LAYOUTS:%=build/layout/%.gds)
 datasheet:
 	@test -s build/signoff-run.txt || { echo "no sign-off run recorded, run make signoff first"; exit 1; }
 	$(PYTHON) -m potra.datasheet build/signoff/potra/spec doc/datasheet
-	$(PYTHON) -m potra.characteristics build/signoff/potra/spec doc/characteristics.inc "$$(cat build/signoff-run.txt)"
+	$(PYTHON) -m potra.characteristics build/signoff/potra/spec signoff/pending doc/characteristics.inc "$$(cat build/signoff-run.txt)"
 
 # Run the typical wake-up and plot it
 wake: netlists layout

@@ -9,6 +9,7 @@ from potra.measure import MeasureError
 from potra.records import CORNERS, list_table, model_runs
 
 TYPICAL = "tt"
+PENDING_PREFIX = "potra:spec:"
 # The sign-off calls a row "schematic" while any block is undrawn, so a row of
 # the whole regulator reads "schematic" although its core is extracted.
 SOURCES = {"configured": "core extracted, rest schematic", "schematic": "core extracted, rest schematic"}
@@ -135,21 +136,40 @@ def source(values, rows):
     return ", ".join(sorted(netlists))
 
 
-def characteristics(values):
+def pending_rows(path):
+    """Rows of the regulator's configuration that the pending list holds open."""
+    try:
+        with open(path) as handle:
+            keys = [line.split()[0] for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    return {key.split(":")[2] for key in keys if key.startswith(PENDING_PREFIX)}
+
+
+def characteristics(values, pending=frozenset()):
     lines = []
     for title, conditions, low, typ, high, unit, form in TABLE:
         missing = [row for row in (low, typ, high) if row and row not in values]
-        if missing:
-            raise MeasureError(f"no values of row {', '.join(missing)}")
-        typical_values = typical(values, typ) if typ else []
-        if len(typical_values) > 1:
+        unlisted = [row for row in missing if row not in pending]
+        if unlisted:
+            raise MeasureError(f"no values of row {', '.join(unlisted)}")
+
+        # A row that the pending list holds open is printed as not measured
+        low_cell = "" if not low else "not measured" if low in missing else f"{least(values, low):{form}}"
+        high_cell = "" if not high else "not measured" if high in missing else f"{greatest(values, high):{form}}"
+        typical_values = typical(values, typ) if typ and typ not in missing else []
+        if typ in missing:
+            typical_cell = "not measured"
+        elif len(typical_values) > 1:
             # Give the typical span where the row has several tt runs
-            cells = [f"{min(typical_values):{form}} to {max(typical_values):{form}}"]
+            typical_cell = f"{min(typical_values):{form}} to {max(typical_values):{form}}"
         else:
-            cells = [f"{typical_values[0]:{form}}"] if typical_values else [""]
-        cells.insert(0, f"{least(values, low):{form}}" if low else "")
-        cells.append(f"{greatest(values, high):{form}}" if high else "")
-        lines.append((title, conditions, *cells, unit, source(values, (low, typ, high))))
+            typical_cell = f"{typical_values[0]:{form}}" if typical_values else ""
+        measured = [row for row in (low, typ, high) if row and row not in missing]
+        origin = source(values, measured) if measured else "not measured"
+        if missing:
+            origin += "; not measured in signoff/pending" if measured else ", in signoff/pending"
+        lines.append((title, conditions, low_cell, typical_cell, high_cell, unit, origin))
     return lines
 
 
@@ -169,13 +189,13 @@ def render(lines, run):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: python3 -m potra.characteristics SPEC_DIR OUT RUN", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: python3 -m potra.characteristics SPEC_DIR PENDING OUT RUN", file=sys.stderr)
         return 2
-    spec_dir, target, run = arguments
+    spec_dir, pending, target, run = arguments
     try:
-        print(f"reading {spec_dir}/values.csv")
-        lines = characteristics(read_values(spec_dir))
+        print(f"reading {spec_dir}/values.csv and {pending}")
+        lines = characteristics(read_values(spec_dir), pending_rows(pending))
         print(f"reading the model runs in {spec_dir}/model")
         lines += model_characteristics(Path(spec_dir) / "model")
     except MeasureError as error:

@@ -75,3 +75,23 @@ def test_missing_row_fails(tmp_path):
     values = characteristics.read_values(write_values(tmp_path, rows))
     with pytest.raises(MeasureError):
         characteristics.characteristics(values)
+
+
+def test_pending_row_reads_not_measured(tmp_path):
+    print("a row without values that the pending list holds open")
+    rows = [row for row in every_row() if row[0] != "vout_low_mismatch"]
+    values = characteristics.read_values(write_values(tmp_path, rows))
+    lines = characteristics.characteristics(values, {"vout_low_mismatch"})
+    mismatch = [line for line in lines if line[0] == "Output voltage under mismatch"][0]
+    assert mismatch[2:5] == ("not measured", "", "1.000")
+    assert mismatch[6] == "core extracted, rest schematic; not measured in signoff/pending"
+
+
+def test_pending_list_keys(tmp_path):
+    print("pending list with a regulator row, an unbuilt cell and a comment")
+    path = tmp_path / "pending"
+    path.write_text("# comment\npotra:spec:start_ramp   stopped\ncurrent_limit   not built\n"
+                    "bandgap_core:spec:vref   other configuration\n")
+    assert characteristics.pending_rows(path) == {"start_ramp"}
+    with pytest.raises(MeasureError):
+        characteristics.pending_rows(tmp_path / "absent")

@@ -165,7 +165,10 @@ too small" in an operating-point transient (1 at tt, 5 at ss_cold, 3 at
 ff_hot), and in one at ff_hot the fine string moved by 17 mV between the
 search's two runs, which the search refuses. Its worst verifying run read
 12 mV off the prediction (ss_cold), so the check that the record prints
-still carries the operating-point offsets of the design notes.
+still carries the operating-point offsets of the design notes. Since then
+the search and its check read their points without the node shunts' bias
+(design notes, "Node shunts in the dc points"), and the record has not been
+written again.
 
 `make logic` runs the register's self-checking testbench around a reference
 model of the protocol and its reset test in Icarus. `make flow` routes it with
@@ -177,7 +180,7 @@ subcircuits, and the trim bench runs it on VOUT in the whole circuit.
 ## Results
 
 The figures come from `.ci/run` (`make test`) on a clean clone of commit
-ec08397 with an empty HOME, which ran `signoff run` on `signoff/potra.toml`.
+aea79d8 with an empty HOME, which ran `signoff run` on `signoff/potra.toml`.
 In every row of `signoff/potra.toml` the bandgap core, its OTA and its
 start-up are simulated from their extracted layouts, and the other blocks
 from their schematics (the sign-off calls such a figure "met on the
@@ -197,29 +200,29 @@ transient's end state").
 |---|---|---|---|---|
 | regulation_typical | 1.14 V to 1.26 V | 1.198 V | | met |
 | regulation | 1.14 V to 1.26 V | 1.198 V | 1.205 V (ff_hot) | met |
-| vout_low | at least 1.14 V | 1.190 V to 1.197 V | 1.189 V (ss_cold, -40 C, 2.7 V) | met |
-| vout_high | at most 1.26 V | 1.210 V to 1.223 V | 1.227 V (ff_hot, 85 C, 2.7 V) | met |
-| vout_low_mismatch | at least 1.14 V | | lowest sample 1.177 V (ss_cold, 2.7 V); ff_hot 3.6 V sample 30 not measured | not measured (1) |
-| vout_high_mismatch | at most 1.26 V | | highest sample 1.237 V (ff_hot); ff_hot 3.6 V sample 30 not measured | not measured (1) |
+| vout_low | at least 1.14 V | 1.197 V to 1.202 V | 1.197 V (tt, -40 C, 2.7 V) | met |
+| vout_high | at most 1.26 V | 1.216 V to 1.228 V | 1.230 V (ff_hot, 85 C, 2.7 V) | met |
+| vout_low_mismatch | at least 1.14 V | | 1.184 V (ss_cold, 2.7 V), lowest sample 1.191 V; ff_hot 3.6 V sample 8 not measured | not measured (1) |
+| vout_high_mismatch | at most 1.26 V | | 1.246 V (ff_hot), highest sample 1.245 V; ff_hot 3.6 V sample 8 not measured | not measured (1) |
 | wake_time | at most 50 us | 10.0 us | 15.8 us (ss_cold) | met |
-| wake_time_mismatch | at most 50 us | 10.0 us | 10.6 us (tt, sample 3) | met |
-| start_ramp | 1.14 V to 1.26 V | not measured | ss_cold and ff_hot met | not measured (1) |
+| wake_time_mismatch | at most 50 us | 10.0 us | 10.8 us (tt, sample 7) | met |
+| start_ramp | 1.14 V to 1.26 V | 1.200 V | 1.197 V (ss_cold) to 1.205 V (ff_hot) | met |
 | undershoot | at most 60 mV | 22.4 mV | 24.5 mV (ff_hot) | met |
 | phase_margin | at least 45 deg | 70 deg (10 mA) | 58 deg (ss_cold, 10 mA) | met |
-| bandgap_phase_margin | at least 45 deg | 71 deg | 71 deg (ss_cold) | met |
+| bandgap_phase_margin | at least 45 deg | 46 deg | 46 deg (tt) | met |
 | psrr_1k | at least 40 dB | 60 dB | 54 dB (ss_cold) | met |
 | quiescent_current | at most 80 uA | 72.9 uA | | met |
 | shutdown_current | at most 1 uA (ff_hot) | | 0.035 uA | met |
 | model_agreement | at most 5 mV | 0.9 mV | 0.9 mV (tt) | met |
 | wake_time_10us (stretch) | at most 10 us | 10.04 us | 15.8 us (ss_cold) | missed, four attempts |
-| output_noise (stretch) | at most 80 uV | 62 uV | 69 uV (ff_hot) | met |
+| output_noise (stretch) | at most 80 uV | 50 uV | 55 uV (ff_hot) | met |
 | wake_peak | at most 1.26 V | 1.201 V | 1.208 V (ff_hot) | met |
 | rewake_peak | at most 1.26 V | 1.222 V | 1.231 V (ff_hot) | met |
 | kick_release | -100 mV to 100 mV | 10.7 mV | 10.7 mV (tt) | met |
-| enable_ramp | no restart | not measured | 0 (ss_cold, ff_hot) | not measured (1) |
-| kick_dip | at least -300 mV | -117 mV | -129 mV (ff_hot) | met |
+| enable_ramp | no restart | 0 | 0 | met |
+| kick_dip | at least -300 mV | -114 mV | -126 mV (ff_hot) | met |
 | wake_inrush | at most 80 mA | 40 mA | 73 mA (ff_hot) | met |
-| vref_peak | at most 0.66 V | 0.607 V | 0.628 V (ff_hot) | met |
+| vref_peak | at most 0.66 V | 0.607 V | 0.614 V (ff_hot) | met |
 | kick_count | exactly 1 | 1 | 1 | met |
 | supply_ramp_peak | at most 1.26 V | 1.222 V (1 ms) | 1.231 V (ff_hot, 1 ms) | met |
 | supply_ramp_end | 1.14 V to 1.26 V | 1.222 V (1 ms) | 1.230 V (ff_hot, 1 ms) | met |
@@ -229,7 +232,7 @@ transient's end state").
 | line_step_low | at least 1.14 V | 1.196 V (10 mA) | 1.192 V (ss_cold, 10 mA) | met |
 | psrr_10k | at least 30 dB | 60 dB | 54 dB (ss_cold) | met |
 | psrr_100k | at least 30 dB | 57 dB | 50 dB (ss_cold) | met |
-| model_regulation | 1.14 V to 1.26 V | 1.195 V | 1.190 V (ss_cold) | met |
+| model_regulation | 1.14 V to 1.26 V | 1.201 V | 1.198 V (ss_cold) to 1.207 V (ff_hot) | met |
 | shifter_preset | code 16 | 16 | 16 | met |
 | shifter_write | code 9 | 9 | 9 | met |
 | shifter_hold | code 9 | 9 | 9 | met |
@@ -239,14 +242,18 @@ transient's end state").
 | shifter_ramp_preset | code 16 | 16 | 16 | met |
 | register_write | code 9 | 9 | 9 | met |
 | register_lock | code 9 | 9 | 9 | met |
-| trim_settle | at most 20 us | 5.0 us (code 0) | 6.9 us (ss_cold, code 0) | met |
-| trim_low_step | at least 0.8 of a step | 0.92 | 0.92 (tt, code 0) | met |
-| trim_high_step | at least 0.8 of a step | 1.07 | 1.02 (ss_cold, code 31) | met |
-| trim_glitch (stretch) | at most 5 mV | 0.3 mV (code 31) | 0.3 mV (ff_hot, code 31) | met |
-| trimmed_low | at least 1.175 V | 1.185 V | 1.183 V (ss_cold) | met |
-| trimmed_high | at most 1.225 V | 1.217 V | 1.218 V (ff_hot) | met |
-| trimmed_low_mismatch | at least 1.175 V, 10 samples | | 1.184 V (tt, sample 5) | met |
-| trimmed_high_mismatch | at most 1.225 V, 10 samples | | 1.219 V (tt, sample 10) | met |
+| trim_settle | at most 20 us | 5.0 us (code 0) | 6.8 us (ss_cold, code 31) | met |
+| trim_low_step | at least 0.8 of a step | 0.94 | 0.94 (tt, code 0) | met |
+| trim_high_step | at least 0.8 of a step | 1.04 | 1.01 (ss_cold, code 31) | met |
+| trim_glitch (stretch) | at most 5 mV | 0.2 mV (code 31) | 0.3 mV (ff_hot, code 31) | met |
+| trim_late_high | at most 1.26 V | 1.233 V (code 31) | 1.240 V (ff_hot, code 31, settled) | met |
+| trim_late_low | at least 1.14 V | 1.198 V | 1.195 V (ss_cold, code 15, settled) | met |
+| trim_late_settle | at most 20 us | 9.1 us (code 31) | 10.5 us (ss_cold, code 31) | met |
+| trim_late_glitch (stretch) | at most 5 mV | 0.3 mV | 0.6 mV (ss_cold, code 15, settled) | met |
+| trimmed_low | at least 1.175 V | 1.187 V | 1.185 V (ss_cold) | met |
+| trimmed_high | at most 1.225 V | 1.217 V | 1.218 V (ss_cold) | met |
+| trimmed_low_mismatch | at least 1.175 V, 10 samples | | 1.184 V (tt, sample 6); sample 2 not measured | not measured (1) |
+| trimmed_high_mismatch | at most 1.225 V, 10 samples | | 1.218 V (tt, sample 4); sample 2 not measured | not measured (1) |
 | logic_failures | 0 | 0 | | met |
 | logic_reset_unknowns | 0 | 0 | | met |
 | setup_slack_slow | at least 0 ns | 14.95 ns | | met |
@@ -255,48 +262,45 @@ transient's end state").
 | hold_slack_fast | at least 0 ns | 0.105 ns | | met |
 | route_violations | 0 | 0 | | met |
 
-The rows from wake_peak on are the project's own: the first six and the
-start and supply rows come from the design review, the two PSRR rows from the
-reference filter's aim, and the last is the model's own output.
+The rows from wake_peak on are the project's own: the first six, the start
+and supply rows and the trim_late rows come from the design review, the two
+PSRR rows from the reference filter's aim, and model_regulation is the
+model's own output.
 
-(1) Not measured: in the run of commit ec08397 ngspice stopped with
-"timestep too small" at the drawn core's npn13G2 units in three of its
-runs: the slow supply ramp with EN on VIN at tt (start_ramp) and the enable
-ramp at tt, each as the internal enable was about to rise, and dc sample 30
-at ff_hot and 3.6 V in its operating-point transient (the lowest and highest
-sample figures are of the other 179 runs). The cause is not found (design
-notes, "Third sign-off run with the trimmed core"), and `signoff/pending`
-lists these rows. The run ended SIGNOFF FAIL, because these rows were not yet
-listed as they are now. A second `.ci/run` on a clean clone of commit
-892a74d (the same circuits and benches, with the pending list as it is now)
-lost the same three runs at the same instants, ended SIGNOFF OPEN for
-`signoff/potra.toml` and SIGNOFF PASS for the three drawn cells, and
-exited 0 after 60 minutes. The whole `.ci/run` took 58 minutes on 8 cores with
-nothing else running, about twice the 30 minutes that CI aims at: the dc
-bench's 198 runs, each over a minute of CPU in its operating-point
-transient, are the largest part. All the other rows were met. On a 0.9 V
-supply step in 1 us the output moves by at most 2.1 mV up and 4.5 mV down
-(ss_cold, 10 mA, run of commit d4b2fa2). The drawn cells' own configurations judge one row each,
-with that cell extracted and the others from their schematics, and each also
-passes the kit's DRC and LVS. `make signoff` runs them only after
-`signoff/potra.toml` has passed or ended open, so the run of commit ec08397
-did not reach them; the figures below come from `signoff run` of each on
-commit bf3f006, which ended SIGNOFF PASS for all three. The drawn cells have
-not changed since, but the core's configuration simulates the netlist of
-`layout/pex_selft.py`, which has. Run again with `signoff run` on commit
-ec08397, all three ended SIGNOFF PASS with the same worst figures:
+(1) Not measured: in the run of commit aea79d8 ngspice stopped with
+"timestep too small" in two operating-point transients, both with the 1 Tohm
+node shunts that those transients keep: dc sample 8 at ff_hot and 3.6 V, and
+the trim check's 85 C sweep in trim sample 2 at tt. The figures given are of
+the other 179 dc samples and the other 9 trim samples. The cause is not
+found (design notes, "Third sign-off run with the trimmed core"), and
+`signoff/pending` lists these rows. The run ended SIGNOFF OPEN for
+`signoff/potra.toml` and SIGNOFF PASS for the configurations of the three
+drawn cells, and the whole `.ci/run` exited 0 after 55 minutes on 8 cores
+with nothing else running, about twice the 30 minutes that CI aims at: the
+dc bench's 198 runs, each over a minute of CPU in its operating-point
+transient, are the largest part. All the other rows were met. After that run
+only this README, the datasheet's table and plots and the reasons in
+`signoff/pending` were written. On a 0.9 V supply step in 1 us the output
+moves by at most 2.1 mV up and 4.5 mV down (ss_cold, 10 mA, run of commit
+d4b2fa2). The drawn cells' own configurations judge one row each, with that
+cell extracted and the others from their schematics, and each also passes
+the kit's DRC and LVS. In the same run:
 
 | Configuration | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|---|
 | `bandgap_core` | vref, -40 C to 85 C at 5 mA | 0.585 V to 0.615 V | 0.607 V | 0.609 V (ss_cold, 85 C) | met |
-| `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 71 deg | 59 deg (ss_cold) | met |
+| `bandgap_ota` | bandgap_phase_margin | at least 45 deg | 50 deg | 50 deg (tt) | met |
 | `bandgap_startup` | reference_wake | at most 10 us | 4.2 us | 7.2 us (ss_cold) | met |
 
-The four planted faults are caught: in the run of commit ec08397 the
+The `bandgap_ota` configuration simulates the core from its schematic, so
+its margin lies about 4 deg above the 46 deg of `signoff/potra.toml`, where
+the core is extracted.
+
+The four planted faults are caught in the run of commit aea79d8: the
 start-up lift's gate tied to VIN fails `wake_time`, the divider's tap moved
-up by one unit fails `model_regulation`, and a register that lets a write
-after locking change the code fails `logic_failures`; in the core's own run
-on commit bf3f006 a dropped via under one Q1 unit fails its LVS. The output's sigma under
+up by one unit fails `model_regulation`, a register that lets a write
+after locking change the code fails `logic_failures`, and in the core's own
+configuration a dropped via under one Q1 unit fails its LVS. The output's sigma under
 mismatch is 5.8 mV at ff_hot in 300 samples on the schematic of commit
 19b482e, before the reference filter, and its split by device group is in
 `doc/mismatch.rst`. Every item that is not met or not built yet is listed in
