@@ -54,8 +54,8 @@ option rshunt=1e12
 
 * Settle the running state by a transient with the supply ramped over
 * 20 us, because 1 ms in the 20 ns steps of the wake would take 50,000
-* steps. The buffer has then been off for about 0.95 ms, and the charge
-* left on its tail has leaked away as it does in use.
+* steps. The buffer has then been off for about 0.95 ms, and its tail has
+* leaked down to about 0.75 V at tt, against 0.91 V 25 us after the handover.
 if settled > 0.5
   optran 0 0 0 100n 1m 20u
 end

@@ -280,8 +280,9 @@ with nothing else running, about twice the 30 minutes that CI aims at: the
 dc bench's 198 runs, each over a minute of CPU in its operating-point
 transient, are the largest part. All the other rows were met. After that run
 only this README, the datasheet's table and plots, the reasons in
-`signoff/pending` and the datasheet generator's handling of pending rows
-(`potra/characteristics.py` with its tests) were written. The unit tests of
+`signoff/pending`, the datasheet generator's handling of pending rows
+(`potra/characteristics.py` with its tests) and one comment in
+`benches/trim_late.sp` were written. The unit tests of
 commit eeb99c1 then passed in a clean clone with an empty HOME (`make
 netlists layout`, then `make unit`), and the sign-off was not run again. On a 0.9 V supply step in 1 us the output
 moves by at most 2.1 mV up and 4.5 mV down (ss_cold, 10 mA, run of commit
